@@ -13,9 +13,9 @@ Vrefl vrefl_ideal 0 {vrefl}
 Vlow phase_lo 0 0
 Vhigh phase_hi 0 {vdd}
 
-* closing charge of S2 at three node levels
-* CREF and DP sit on one stiff source through their own ammeters, so the sum of both currents
-* over a closing edge is the charge that S2 takes from the joined node.
+* closing charge of s2 at three node levels
+* cref and dp sit on one stiff source through their own ammeters. the sum of both currents over
+* a closing edge is the charge that s2 takes from the joined node.
 Vclose_node close_node 0 pwl(0 {v_lo} 0.6u {v_lo} 0.65u {v_mid} 1.2u {v_mid} 1.25u {v_hi})
 Vq_close_cref close_node close_cref 0
 Vq_close_dp close_node close_dp 0
@@ -35,8 +35,8 @@ Rclose_s5 phase_hi close_s5 50
 xclose vdd 0 close_refh close_refl close_cref close_dp close_dn
 + close_s1 close_s2 close_s3 close_s4 close_s5 gd_switches
 
-* opening residue of S1, S3 and S5 into their real loads
-* The three switches open one after another, so each pin current integrates to one residue.
+* opening residue of s1, s3 and s5 into their real loads
+* the three switches open one after another, so each pin current integrates to one residue.
 Ropen_refh vrefh_ideal open_refh_l 10
 Lopen_refh open_refh_l open_refh 5n
 Ropen_refl vrefl_ideal open_refl_l 10
@@ -65,7 +65,7 @@ Ropen_s4 phase_lo open_s4 50
 xopen vdd 0 open_refh open_refl open_cref open_dp open_dn
 + open_s1 open_s2 open_s3 open_s4 open_s5 gd_switches
 
-* on-resistance of S2 and S4, swept through the division range
+* on-resistance of s2 and s4 over the division range
 Vron_node ron_cref 0 {v_mid}
 Vron_dp ron_dp ron_cref 10m
 Vron_dn ron_dn ron_cref 10m
@@ -79,7 +79,7 @@ Rron_s5 phase_lo ron_s5 50
 xron vdd 0 ron_refh ron_refl ron_cref ron_dp ron_dn
 + ron_s1 ron_s2 ron_s3 ron_s4 ron_s5 gd_switches
 
-* on-resistance of S1, S3 and S5 at their references
+* on-resistance of s1, s3 and s5 at their references
 Vref_cref ref_cref vrefh_ideal -10m
 Vref_dp ref_dp vrefl_ideal 10m
 Vref_dn ref_dn vrefl_ideal 10m
@@ -92,21 +92,22 @@ xref vdd 0 vrefh_ideal vrefl_ideal ref_cref ref_dp ref_dn
 + ref_s1 ref_s2 ref_s3 ref_s4 ref_s5 gd_switches
 
 * pin load with every switch open, one pin driven at a time
+Rcj_phase phase_lo cj_phase 50
 Vcj_cref_cref cj_cref_cref 0 dc {v_pin} ac 1
 Vcj_cref_dp cj_cref_dp 0 {v_pin}
 Vcj_cref_dn cj_cref_dn 0 {v_pin}
 xcj_cref vdd 0 vrefh_ideal vrefl_ideal cj_cref_cref cj_cref_dp cj_cref_dn
-+ phase_lo phase_lo phase_lo phase_lo phase_lo gd_switches
++ cj_phase cj_phase cj_phase cj_phase cj_phase gd_switches
 Vcj_dp_cref cj_dp_cref 0 {v_pin}
 Vcj_dp_dp cj_dp_dp 0 dc {v_pin} ac 1
 Vcj_dp_dn cj_dp_dn 0 {v_pin}
 xcj_dp vdd 0 vrefh_ideal vrefl_ideal cj_dp_cref cj_dp_dp cj_dp_dn
-+ phase_lo phase_lo phase_lo phase_lo phase_lo gd_switches
++ cj_phase cj_phase cj_phase cj_phase cj_phase gd_switches
 Vcj_dn_cref cj_dn_cref 0 {v_pin}
 Vcj_dn_dp cj_dn_dp 0 {v_pin}
 Vcj_dn_dn cj_dn_dn 0 dc {v_pin} ac 1
 xcj_dn vdd 0 vrefh_ideal vrefl_ideal cj_dn_cref cj_dn_dp cj_dn_dn
-+ phase_lo phase_lo phase_lo phase_lo phase_lo gd_switches
++ cj_phase cj_phase cj_phase cj_phase cj_phase gd_switches
 
 .options method=gear reltol=1e-4
 
@@ -114,7 +115,7 @@ xcj_dn vdd 0 vrefh_ideal vrefl_ideal cj_dn_cref cj_dn_dp cj_dn_dn
 set num_threads=1
 set failed = 0
 
-* pin load at 1 MHz
+* pin load at 1 mhz
 ac lin 1 1meg 1meg
 let cj_cref_ff = abs(imag(i(vcj_cref_cref)))/(2*pi*1meg)*1e15
 let cj_dp_ff = abs(imag(i(vcj_dp_dp)))/(2*pi*1meg)*1e15
@@ -194,7 +195,7 @@ let q_s1_fc = q_s1*1e15
 let q_s3_fc = q_s3*1e15
 let q_s5_fc = q_s5*1e15
 
-* closing charge as tracking error, (50, 250) pF against (150, 150) pF
+* closing charge as tracking error, (50, 250) pf against (150, 150) pf
 let q_close_track_mv = abs(q_close_1v93/177p - q_close_1v15/377p)*1e3
 
 if $failed > 0

@@ -4,7 +4,7 @@
 .include benches/phases.sp
 .param short=0 cdp=50p cdn=250p
 
-.options method=gear reltol=1e-5 vntol=1e-7
+.options method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
 save outp outn

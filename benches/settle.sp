@@ -5,7 +5,7 @@
 .param short=0 stretch=11u cdp=250p cdn=250p
 
 * S2 closes at 3.1 us and S4 at 28.1 us, the finals are read 10 us after each check
-.options method=gear reltol=1e-5 vntol=1e-7
+.options method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
 save dp dn xdut.holdp xdut.holdn

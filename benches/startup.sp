@@ -8,7 +8,7 @@
 * running state, so a core that never leaves its zero-current state cannot pass as settled.
 .nodeset v(xdut.xbias.nr)=0.085
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
 save vdd xdut.xbias.nr vrefh#branch
@@ -16,59 +16,67 @@ save vdd xdut.xbias.nr vrefh#branch
 * running reference
 tran 50n 40u 0 50n
 meas tran nr_final find v(xdut.xbias.nr) at=40u
+set nr_ref = "$&nr_final"
 
 * 1 us ramp, references alongside
 alterparam ramp_on=1
 alterparam ramp_t=1u
 reset
 tran 20n 60u 0 20n
-let band_fast = abs(v(xdut.xbias.nr)/nr_final-1) gt 0.05
-let t_fast_us = vecmax(time*band_fast)*1e6-1.9
-if t_fast_us < 0
-  let t_fast_us = 0
-end
-let end_fast_pct = abs(v(xdut.xbias.nr)[length(time)-1]/nr_final-1)*100
-if end_fast_pct > 5
-  let t_fast_us = 1000
-end
+let band = abs(v(xdut.xbias.nr)/ $nr_ref - 1) gt 0.05
+let settled = vecmax(time*band)*1e6 - 1.9
+let ending = abs(v(xdut.xbias.nr)[length(time)-1]/ $nr_ref - 1)*100
+set t_fast = "$&settled"
+set end_fast = "$&ending"
 
 * 100 us ramp, references alongside
 alterparam ramp_t=100u
 reset
 tran 50n 160u 0 50n
-let band_slow = abs(v(xdut.xbias.nr)/nr_final-1) gt 0.05
-let t_slow_us = vecmax(time*band_slow)*1e6-91
-if t_slow_us < 0
-  let t_slow_us = 0
-end
-let end_slow_pct = abs(v(xdut.xbias.nr)[length(time)-1]/nr_final-1)*100
-if end_slow_pct > 5
-  let t_slow_us = 1000
-end
-let vrefh_ramped = abs(i(vrefh))
-meas tran vrefh_peak_ramped max vrefh_ramped
+let band = abs(v(xdut.xbias.nr)/ $nr_ref - 1) gt 0.05
+let settled = vecmax(time*band)*1e6 - 91
+let ending = abs(v(xdut.xbias.nr)[length(time)-1]/ $nr_ref - 1)*100
+let vrefh_abs = abs(i(vrefh))
+let vrefh_peak = vecmax(vrefh_abs)*1e3
+set t_slow = "$&settled"
+set end_slow = "$&ending"
+set peak_ramped = "$&vrefh_peak"
 
 * references present before the supply, reported only
 alterparam refs_first=1
 reset
 tran 50n 110u 0 50n
-let vrefh_first = abs(i(vrefh))
-meas tran vrefh_peak_first max vrefh_first
+let vrefh_abs = abs(i(vrefh))
+let vrefh_peak = vecmax(vrefh_abs)*1e3
+set peak_first = "$&vrefh_peak"
 
+* a ramp that ends off the running current never started
+let t_fast_us = $t_fast
+let t_slow_us = $t_slow
+if t_fast_us < 0
+  let t_fast_us = 0
+end
+if t_slow_us < 0
+  let t_slow_us = 0
+end
+if $end_fast > 5
+  let t_fast_us = 1000
+end
+if $end_slow > 5
+  let t_slow_us = 1000
+end
 let t_us = t_fast_us
 if t_slow_us > t_us
   let t_us = t_slow_us
 end
-let nr_final_mv = nr_final*1e3
-let vrefh_peak_ma = vrefh_peak_first*1e3
-let vrefh_peak_ramped_ma = vrefh_peak_ramped*1e3
+let nr_final_mv = $nr_ref * 1e3
 echo "t_us = $&t_us"
 echo "t_fast_us = $&t_fast_us"
 echo "t_slow_us = $&t_slow_us"
-echo "end_fast_pct = $&end_fast_pct"
-echo "end_slow_pct = $&end_slow_pct"
+echo "end_fast_pct = $end_fast"
+echo "end_slow_pct = $end_slow"
 echo "nr_final_mv = $&nr_final_mv"
-echo "vrefh_peak_ma = $&vrefh_peak_ma"
-echo "vrefh_peak_ramped_ma = $&vrefh_peak_ramped_ma"
+echo "vrefh_peak_ma = $peak_first"
+echo "vrefh_peak_ramped_ma = $peak_ramped"
 .endc
 .end

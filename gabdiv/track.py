@@ -13,7 +13,7 @@ SENSOR_POINTS = [
 ]
 ZERO = (150, 150)
 # GABDIV_RELTOL tightens the tolerance for the convergence check
-OPTIONS = ".options method=gear reltol=%s abstol=1e-14 vntol=1e-7 chgtol=1e-17" % os.environ.get(
+OPTIONS = ".options method=gear reltol=%s rshunt=1e12" % os.environ.get(
     "GABDIV_RELTOL", "1e-4")
 
 # each output is read 2 us into its hold, phase N starting at 8 us

@@ -1,0 +1,87 @@
+# Gabdiv
+
+Gabdiv is a charge-division readout macro on IHP SG13G2 for the differential capacitive pressure
+sensor of a wearable blood-pressure patch. It measures the two sensor capacitors C_D+ and C_D−
+(50 pF to 250 pF, 150 pF at zero pressure) against an external 125 pF reference capacitor C_ref,
+holds the two divided voltages and buffers them into the 5 pF inputs of the patch SoC's ADC. The
+ADC reads ΔV = V(D−) − V(D+), which follows the charge-division equation
+
+    V = (Vrefh·C_R + Vrefl·C_X) / (C_R + C_X)
+
+with C_R = C_ref plus its pin's on-chip capacitance and C_X = C_D plus the sensor coupling C_DP and
+its pin's on-chip capacitance. The macro runs from 3.3 V to 3.6 V on sg13_hv devices, from 0 C to
+70 C, and takes Vrefh = 2.5 V and Vrefl = 0.5 V from outside.
+
+The sensor pin that is not being measured is clamped to Vrefl by its own reset switch, so the
+sensor's coupling capacitance precharges exactly like C_D and becomes a fixed part of C_X. The
+reset switches S1, S3 and S5 open at fixed node voltages and carry half-size antiphase dummies, so
+their residual charge does not depend on the sensor. The sampling instant is set by a bottom-plate
+switch at ground. The method follows "New Trends in Evaluation of the Sensors Output" (Pavlik, Haze
+and Vrba, in Robotics, Automation and Control, I-Tech, 2008), sections 2.1 to 2.6.
+
+```
+ VREFH ──S1──┬── CREF ── C_ref (ext)
+             ├──S2──┬── DP ── C_D+ ── S/H P (C_H 5 pF) ── buffer P ── OUTP ── 5 pF
+             │  VREFL──S3┘   └─ trim half P
+             └──S4──┬── DN ── C_D− ── S/H N (C_H 5 pF) ── buffer N ── OUTN ── 5 pF
+                VREFL──S5┘   └─ trim half N
+ gd_bias ── IBP, IBN ──> buffers     T0..T6 ──> gd_trim     S1..S5, SHT/SHB ──> switches, S/H
+```
+
+## Results
+
+Figures come from the schematic (transistor netlists with estimated wire loads), from block
+benches run with `signoff sim signoff/gabdiv.toml BENCH --corner CORNER`. No row has been run on an
+extracted layout, and no whole `signoff run` has completed yet. A row shown as open has not been
+measured at every corner.
+
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| power_typ | ≤ 0.8 mW | not run | | | open |
+| function_typ, function | ≤ 10 mV at tt, ≤ 20 mV | not run | | | open |
+| tracking, tracking_mc | ±1.5 mV | not run | | | open |
+| zero_trim, zero_trim_mc | ≤ 0.6 mV | not run | | | open |
+| droop | ≤ 100 uV | not run | | | open |
+| settle | ≤ 50 uV | not run | | | open |
+| buffer_pm | ≥ 60 deg | 82.5 | 82.8 | 82.0 | met (buf_ac) |
+| noise at 70 C, estimate | ≤ 80 uV rms | 61.2 | 60.8 | 61.9 | met (noise) |
+| startup | ≤ 20 us | not run | | | open |
+| model_agree | ≤ 0.3 mV | no model yet | | | open |
+
+Block benches outside the locked rows: trim_dnl gives a worst step error of 0.0018, 0.0017 and
+0.0020 LSB (at most 0.18), sh_step a held-minus-input spread of 0.015, 0.038 and 0.008 mV (at most
+0.3), and closing a closing-charge effect on tracking of 0.076, 0.067 and 0.056 mV (at most 0.15),
+each at tt, ss_cold and ff_hot. The CI time has not been measured yet.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 3.3 V to 3.6 V, ground |
+| VREFH, VREFL | in | 2.5 V and 0.5 V references, never more than 0.3 V above VDD |
+| CREF | analog | external 125 pF reference capacitor |
+| DP, DN | analog | sensor electrodes D+ and D− |
+| S1 to S5 | in | switch phases, high closes |
+| SHT_P, SHT_N | in | track switch of each S/H, high tracks |
+| SHB_P, SHB_N | in | bottom-plate switch of each S/H, high grounds the plate |
+| T0 to T5, T6 | in | trim magnitude (LSB 0.25 pF) and sign (0 trims DP), static |
+| OUTP, OUTN | out | buffered held V(D+) and V(D−) into 5 pF |
+
+## Measurement cycle
+
+One 50 us cycle measures D+ in phase P and D− in phase N, which starts at 25 us. In each phase
+the hold capacitor tracks its pin from 0 us, S1 charges C_ref from 0.1 us to 3.0 us while S3 (S5)
+clamps the pin to Vrefl, and S2 (S4) joins the two at 3.1 us. SHB falls at 5.1 us, which is the
+sampling instant, SHT opens at 5.15 us and the hold starts at 5.2 us. S2 (S4) opens at 5.3 us and
+the pin is clamped again at 5.4 us. The track and trim benches use a short cycle with phase N at
+8 us and read each output 2 us into its hold. The edges are in benches/phases.sp.
+
+## Commands
+
+On a fresh machine with the IHP SG13G2 kit under PDK_ROOT, ngspice and signoff:
+
+    make demo      # the channel at typical over the nine sensor points (POINTS="50,250 150,150")
+    make test      # pytest, then signoff run on every configuration in signoff/, then signoff/pending
+
+signoff is the project's sign-off tool and must be installed. Only a run whose last line is
+SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item stands in signoff/pending.
