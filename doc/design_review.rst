@@ -47,12 +47,12 @@ that covers the finding and its result where it has been run.
      - The beta-multiplier current spans about -35 % to +75 % over corners.
      - block budget inconsistent
      - Buffer margin, headroom and noise shown at both extremes.
-     - buf_ac and noise pass at ss_cold and ff_hot. The bias current printed by power and startup: open.
+     - buf_ac and noise pass at ss_cold and ff_hot. The power bench prints 15.1 uA of bias at tt. Other corners: open.
    * - DR8
      - VREFH present before VDD forward-biases the pad diode into VDD.
      - other (power sequencing)
      - The references ramp with VDD in every bench.
-     - startup bench prints vrefh_peak_ma with the references first: open.
+     - startup bench at tt: vrefh_peak_ma 80.7 with the references first, 5e-6 with them ramping. Other corners: open.
    * - DR9
      - A follower's error is (1/A0 + 1/CMRR) times 0.76 V, more than the budget line allowed.
      - budget wrong
@@ -62,7 +62,7 @@ that covers the finding and its result where it has been run.
      - A start-up that injects through a capacitor can leave the core at zero current on a 100 us ramp, and the settled current then looks final.
      - blocks start-up
      - The final current comes from a separate run at full supply guided into the running state, and a ramp that ends more than 5 % away fails.
-     - startup bench: open, not yet run to completion.
+     - startup bench at tt: both ramps end within 0.0002 % of the running current, t_us 0. Other corners and the planted fault: open.
    * - SR2
      - A trim bit of 7 units instead of 8 passes zero_trim at the five imbalances.
      - degrades residual zero

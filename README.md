@@ -37,21 +37,24 @@ measured at every corner.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| power_typ | ≤ 0.8 mW | not run | | | open |
-| function_typ, function | ≤ 10 mV at tt, ≤ 20 mV | not run | | | open |
-| tracking, tracking_mc | ±1.5 mV | not run | | | open |
+| power_typ | ≤ 0.8 mW | 0.339 | | | met at tt (power) |
+| function_typ, function | ≤ 10 mV at tt, ≤ 20 mV | 0.310 | not run | not run | open, tt only (track) |
+| tracking, tracking_mc | ±1.5 mV | 0.141 | not run | not run | open, tt only, no mismatch (track) |
 | zero_trim, zero_trim_mc | ≤ 0.6 mV | not run | | | open |
 | droop | ≤ 100 uV | not run | | | open |
 | settle | ≤ 50 uV | not run | | | open |
 | buffer_pm | ≥ 60 deg | 82.5 | 82.8 | 82.0 | met (buf_ac) |
 | noise at 70 C, estimate | ≤ 80 uV rms | 61.2 | 60.8 | 61.9 | met (noise) |
-| startup | ≤ 20 us | not run | | | open |
+| startup | ≤ 20 us | 0 | not run | not run | open, tt only (startup) |
 | model_agree | ≤ 0.3 mV | no model yet | | | open |
 
 Block benches outside the locked rows: trim_dnl gives a worst step error of 0.0018, 0.0017 and
 0.0020 LSB (at most 0.18), sh_step a held-minus-input spread of 0.015, 0.038 and 0.008 mV (at most
 0.3), and closing a closing-charge effect on tracking of 0.076, 0.067 and 0.056 mV (at most 0.15),
-each at tt, ss_cold and ff_hot. The CI time has not been measured yet.
+each at tt, ss_cold and ff_hot. At tt the track bench measured node capacitances of 0.31 pF
+(CREF) and 5.40 pF (DP, DN), the bias drew 15.1 uA, and with the references applied before the
+supply VREFH peaked at 80.7 mA (startup bench, reported only). The held voltages are printed with
+six significant digits, a 10 uV resolution. The CI time has not been measured yet.
 
 ## Pins
 
