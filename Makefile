@@ -35,9 +35,9 @@ review-runs:
 	  done; \
 	done
 
-# the track bench at ten times tighter reltol, for the tolerance check
+# the precision benches at tt, at their reltol and ten times tighter
 convergence:
-	GABDIV_RELTOL=1e-5 signoff sim signoff/gabdiv.toml track --corner tt
+	$(PYTHON) -m gabdiv.convergence
 
 clean:
 	rm -rf build

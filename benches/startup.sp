@@ -8,7 +8,10 @@
 * running state, so a core that never leaves its zero-current state cannot pass as settled.
 .nodeset v(xdut.xbias.nr)=0.085
 
-.options method=gear reltol=1e-4 rshunt=1e12
+* With every phase low the sensor pins and the hold nodes float, so the operating point holds
+* them at ground, where every ramp starts.
+.ic v(dp)=0 v(dn)=0 v(xdut.holdp)=0 v(xdut.holdn)=0
+.options method=gear reltol=1e-4 gmin=1e-15
 .control
 set num_threads=1
 save vdd xdut.xbias.nr vrefh#branch
@@ -24,9 +27,13 @@ alterparam ramp_t=1u
 reset
 tran 20n 60u 0 20n
 let band = abs(v(xdut.xbias.nr)/ $nr_ref - 1) gt 0.05
-let settled = vecmax(time*band)*1e6 - 1.9
+let entered = vecmax(time*band)
+let last_out = vecmax(vector(length(time))*band)
+let vdd_entered = v(vdd)[last_out]
+let settled = entered*1e6 - 1.9
 let ending = abs(v(xdut.xbias.nr)[length(time)-1]/ $nr_ref - 1)*100
 set t_fast = "$&settled"
+set vdd_fast = "$&vdd_entered"
 set end_fast = "$&ending"
 
 * 100 us ramp, references alongside
@@ -34,11 +41,15 @@ alterparam ramp_t=100u
 reset
 tran 50n 160u 0 50n
 let band = abs(v(xdut.xbias.nr)/ $nr_ref - 1) gt 0.05
-let settled = vecmax(time*band)*1e6 - 91
+let entered = vecmax(time*band)
+let last_out = vecmax(vector(length(time))*band)
+let vdd_entered = v(vdd)[last_out]
+let settled = entered*1e6 - 91
 let ending = abs(v(xdut.xbias.nr)[length(time)-1]/ $nr_ref - 1)*100
 let vrefh_abs = abs(i(vrefh))
 let vrefh_peak = vecmax(vrefh_abs)*1e3
 set t_slow = "$&settled"
+set vdd_slow = "$&vdd_entered"
 set end_slow = "$&ending"
 set peak_ramped = "$&vrefh_peak"
 
@@ -50,15 +61,10 @@ let vrefh_abs = abs(i(vrefh))
 let vrefh_peak = vecmax(vrefh_abs)*1e3
 set peak_first = "$&vrefh_peak"
 
-* a ramp that ends off the running current never started
+* Times are signed from VDD at 90 %, and negative where the current is in its band earlier.
+* A ramp that ends off the running current never started.
 let t_fast_us = $t_fast
 let t_slow_us = $t_slow
-if t_fast_us < 0
-  let t_fast_us = 0
-end
-if t_slow_us < 0
-  let t_slow_us = 0
-end
 if $end_fast > 5
   let t_fast_us = 1000
 end
@@ -73,6 +79,8 @@ let nr_final_mv = $nr_ref * 1e3
 echo "t_us = $&t_us"
 echo "t_fast_us = $&t_fast_us"
 echo "t_slow_us = $&t_slow_us"
+echo "vdd_in_band_fast_v = $vdd_fast"
+echo "vdd_in_band_slow_v = $vdd_slow"
 echo "end_fast_pct = $end_fast"
 echo "end_slow_pct = $end_slow"
 echo "nr_final_mv = $&nr_final_mv"

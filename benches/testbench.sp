@@ -13,10 +13,16 @@ Vsup vdd_drv 0 pwl(0 {vdd*env_lo} {ramp_t0} {vdd*env_lo} {ramp_t0+ramp_t} {vdd})
 Rsup vdd_drv vdd 1
 
 * references
-Vrefh vrefh_drv 0 pwl(0 {vrefh*ref_lo} {ramp_t0} {vrefh*ref_lo} {ramp_t0+ramp_t} {vrefh})
+* With refs_first=1 they rise in the first 0.1 us, so the run still starts from all nodes at
+* ground and needs no operating point with the pad diodes conducting.
+.param ref_start={ref_lo*(1-refs_first)}
+.param t_refs=0.1u
+Vrefh vrefh_drv 0 pwl(0 {vrefh*ref_start} {t_refs} {vrefh*ref_lo} {ramp_t0} {vrefh*ref_lo}
++ {ramp_t0+ramp_t} {vrefh})
 Rrefh vrefh_drv vrefh_l 10
 Lrefh vrefh_l vrefh 5n
-Vrefl vrefl_drv 0 pwl(0 {vrefl*ref_lo} {ramp_t0} {vrefl*ref_lo} {ramp_t0+ramp_t} {vrefl})
+Vrefl vrefl_drv 0 pwl(0 {vrefl*ref_start} {t_refs} {vrefl*ref_lo} {ramp_t0} {vrefl*ref_lo}
++ {ramp_t0+ramp_t} {vrefl})
 Rrefl vrefl_drv vrefl_l 10
 Lrefl vrefl_l vrefl 5n
 

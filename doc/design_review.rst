@@ -1,9 +1,13 @@
 Design review
 =============
 
-The plan was reviewed before any circuit work. Each finding below was worked through by hand on
-the kit's model cards, and the plan was fixed as stated. The last column names the test or run
-that covers the finding and its result where it has been run.
+The plan was reviewed before any circuit work, by reading it against the specification and by
+arithmetic on the kit's model cards. No simulation was part of the review. The plan was fixed as
+each row states. A second reading of the plan and the specification, again without simulation,
+added SR1 and SR2. The last column names the test or run that covers each finding and what it
+gave. Unless a run says otherwise, its figures come from the schematic with estimated wire loads,
+from `signoff run signoff/gabdiv.toml` at tt, ss_cold and ff_hot (the whole run of the README's
+results table). No finding has been run on an extracted layout yet.
 
 .. list-table::
    :header-rows: 1
@@ -17,54 +21,69 @@ that covers the finding and its result where it has been run.
      - A trim code computed from the nominal 0.25 pF unit lands 4 codes short at cap bcs and 12 pF imbalance, leaving about 2.9 mV.
      - blocks zero_trim
      - The procedure measures its sensitivity with a probe code of magnitude 32 on the opposing side.
-     - tests/test_trim.py against a synthetic part with the unit at 0.9 and 1.1 of nominal: passes. zero_trim on transistors: open.
+     - tests/test_trim.py against a synthetic part with the unit at 0.9 and 1.1 of nominal passes. zero_trim gives 0.045, 0.335 and 0.344 mV at tt, ss_cold and ff_hot, and zero_trim_mc at most 0.374 mV over five samples. The measured step per LSB ranges from 0.692 mV (ff_hot) to 0.870 mV (ss_cold).
    * - DR2
      - S2 and S4 take a voltage-dependent channel charge when they close, which the node-capacitance measurement never sees.
      - degrades tracking margin
-     - R_on of S2, S4 allowed up to 600 ohm, and a 0.15 mV budget line.
-     - closing bench at tt, ss_cold, ff_hot: -37.0, -23.7, -3.9 fC at 1.15, 1.5, 1.93 V (tt), tracking effect 0.076, 0.067, 0.056 mV.
+     - R_on of S2 and S4 allowed up to 600 ohm, and a 0.15 mV budget line.
+     - The closing bench (`make review-runs`, outside CI) gave −37.0, −23.7 and −3.9 fC at 1.15, 1.5 and 1.93 V at tt, and an effect on tracking of 0.076, 0.067 and 0.056 mV at tt, ss_cold and ff_hot. tracking gives 0.136, 0.158 and 0.104 mV.
    * - DR3
      - A dummy on HOLD takes its whole charge from the floating hold node and adds about 1.2 fC/V.
      - degrades tracking margin
-     - No dummy on HOLD, Wp/Wn of the track switch chosen for the flattest held charge.
-     - sh_step bench: held minus input spreads 0.015, 0.038, 0.008 mV over 1.15 V to 1.93 V at tt, ss_cold, ff_hot.
+     - No dummy on HOLD, and Wp/Wn of the track switch chosen for the flattest held charge.
+     - The sh_step bench (`make review-runs`, outside CI) spreads held minus input by 0.015, 0.038 and 0.008 mV over 1.15 V to 1.93 V at tt, ss_cold and ff_hot.
    * - DR4
      - About 230 channel cycles per CI run at tight tolerances exceed the 30 minute aim.
      - degrades CI
      - Short cycle for track and trim, tolerances from a convergence check.
-     - open: the convergence check of the track bench and the CI time are not recorded yet.
+     - `make convergence` runs track, trim, settle and droop at tt at reltol 1e-4 and 1e-5. Its record and the CI time are in the README.
    * - DR5
      - A 4 pF hold capacitor gives 36 uV of kT/C at cap bcs.
      - block budget inconsistent
      - C_H = 5 pF (4.5 pF at bcs).
-     - noise bench: ktc_uv 30.8, 29.3, 32.4 at tt, ss_cold, ff_hot (70 C). Droop: open.
+     - noise bench, kT/C alone: 30.8, 29.3 and 32.4 uV at 70 C at tt, ss_cold and ff_hot. droop gives 0.02, 0.007 and 4.2 uV over 20 us.
    * - DR6
      - buffer_pm breaks the loop at INN, but the top cell ties INN to OUT.
      - check cannot run
      - buf_ac runs gd_buf alone.
-     - buf_ac: pm_deg 82.5, 82.8, 82.0 at tt, ss_cold, ff_hot.
+     - buffer_pm gives 82.5, 82.8 and 82.0 degrees at tt, ss_cold and ff_hot.
    * - DR7
-     - The beta-multiplier current spans about -35 % to +75 % over corners.
+     - The beta-multiplier current spans about −35 % to +75 % over corners.
      - block budget inconsistent
      - Buffer margin, headroom and noise shown at both extremes.
-     - buf_ac and noise pass at ss_cold and ff_hot. The power bench prints 15.1 uA of bias at tt. Other corners: open.
+     - buffer_pm and noise pass at ss_cold and ff_hot. The power bench, run at each corner with `signoff sim`, prints a total bias current of 15.1, 12.7 and 19.3 uA (−16 % and +28 %) and a supply power of 0.339, 0.282 and 0.481 mW. The startup bench prints v(nr) of 83.7, 76.1 and 97.4 mV.
    * - DR8
      - VREFH present before VDD forward-biases the pad diode into VDD.
      - other (power sequencing)
      - The references ramp with VDD in every bench.
-     - startup bench at tt: vrefh_peak_ma 80.7 with the references first, 5e-6 with them ramping. Other corners: open.
+     - The startup bench prints the peak VREFH current: 80.6, 79.5 and 82.5 mA with the references present first, and 5 nA with them ramping alongside, at tt, ss_cold and ff_hot.
    * - DR9
      - A follower's error is (1/A0 + 1/CMRR) times 0.76 V, more than the budget line allowed.
      - budget wrong
      - A0 and CMRR of at least 74 dB.
-     - buf_ac: a0_db 81.4, 80.5, 82.0 at tt, ss_cold, ff_hot.
+     - buf_ac gives A0 of 81.4, 80.5 and 82.0 dB at tt, ss_cold and ff_hot.
+   * - DR10
+     - Magic extracts every trim switch finger as its own device, and the extracted channel runs several times slower.
+     - degrades CI
+     - Trim switch widths in proportion to the weight in few fingers, one extracted short cycle timed.
+     - open: the layout is not drawn yet.
+   * - DR11
+     - Coupling between the bit lines of two trim bits loads the node whenever one of them is active, and breaks the steps 15 to 16 and 47 to 48.
+     - blocks the trim step row
+     - Bit lines of different bits 2 um apart or shielded, never stacked.
+     - open: the layout is not drawn yet. trim_step on the schematic is 0.0018, 0.0017 and 0.0020 LSB.
+   * - DR12
+     - The closing bench closes S2 only, so the DN side of the drawn switch network is judged by nothing.
+     - check cannot run
+     - The closing bench closes S2 and S4 in turn and prints the pin loads.
+     - open: the layout is not drawn yet.
    * - SR1
      - A start-up that injects through a capacitor can leave the core at zero current on a 100 us ramp, and the settled current then looks final.
      - blocks start-up
-     - The final current comes from a separate run at full supply guided into the running state, and a ramp that ends more than 5 % away fails.
-     - startup bench at tt: both ramps end within 0.0002 % of the running current, t_us 0. Other corners and the planted fault: open.
+     - The final current comes from a separate run at full supply guided into the running state, a ramp that ends more than 5 % away reads 1000 us, and the time is printed with its sign.
+     - startup gives −0.27, −0.29 and −0.29 us at tt, ss_cold and ff_hot, with both ramps ending within 0.0002 % of the running current. The planted fault with the start-up device disabled gives 26.1 us at tt and 1000 us at ss_cold, so the row catches it there, and 0.96 us at ff_hot, where leakage starts the core.
    * - SR2
      - A trim bit of 7 units instead of 8 passes zero_trim at the five imbalances.
      - degrades residual zero
-     - A block row on the worst step error over all codes and both signs, at most 0.18 LSB.
-     - trim_dnl bench: 0.0018, 0.0017, 0.0020 LSB at tt, ss_cold, ff_hot on the schematic. Extracted: open.
+     - The project's row trim_step bounds the worst step error over all codes of both signs and the sign change at 0.18 LSB.
+     - trim_step gives 0.0018, 0.0017 and 0.0020 LSB at tt, ss_cold and ff_hot on the schematic. The extracted run waits for the layout.

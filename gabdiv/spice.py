@@ -12,7 +12,7 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 MODELS = KIT / "libs.tech" / "ngspice" / "models"
 LEAF_CELLS = ["gd_bias", "gd_switches", "gd_sh", "gd_buf", "gd_trim"]
 
-RESULT = re.compile(r"^RESULT\s+(\w+)\s*=\s*(\S+)\s*$")
+RESULT = re.compile(r"^result_(\w+)\s*=\s*(\S+)\s*$")
 FATAL = re.compile(
     r"^\s*(error\b|.*simulation interrupted|.*timestep too small|.*singular matrix"
     r"|.*no such vector|.*could not find|.*unknown model|.*measure .* failed|.*aborted)",
@@ -44,7 +44,8 @@ class Corner:
 
     @classmethod
     def from_environment(cls):
-        needed = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"]
+        needed = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD",
+                  "SIGNOFF_VREFH", "SIGNOFF_VREFL"]
         missing = [key for key in needed if not os.environ.get(key)]
         if missing:
             raise SimulationError("not run by signoff: %s unset" % ", ".join(missing))
@@ -55,8 +56,8 @@ class Corner:
             os.environ["SIGNOFF_CORNER"],
             float(os.environ["SIGNOFF_VDD"]),
             os.environ.get("SIGNOFF_SEED", ""),
-            float(os.environ.get("SIGNOFF_VREFH", 2.5)),
-            float(os.environ.get("SIGNOFF_VREFL", 0.5)),
+            float(os.environ["SIGNOFF_VREFH"]),
+            float(os.environ["SIGNOFF_VREFL"]),
         )
 
     @classmethod
@@ -91,13 +92,24 @@ def deck_text(corner, title, body, environment=("benches/testbench.sp", "benches
     return "\n".join(lines) + "\n" + body.strip() + "\n.end\n"
 
 
+def read_at(node, name, time):
+    """Control lines that read v(node) at one instant into result_name to 12 digits. meas keeps
+    7 digits, so a coarse reading is refined by a second one of the small remainder."""
+    return "\n".join([
+        "meas tran %s_coarse find v(%s) at=%g" % (name, node, time),
+        "let %s_rest = v(%s) - %s_coarse" % (name, node, name),
+        "meas tran %s_fine find %s_rest at=%g" % (name, name, time),
+        "let result_%s = %s_coarse + %s_fine" % (name, name, name),
+    ])
+
+
 def parse_results(text, expected):
-    """Figures echoed as 'RESULT name = value'; every expected one must be a finite number."""
+    """Figures printed as 'result_name = value'; every expected one must be a finite number."""
     values = {}
     for line in text.splitlines():
         match = RESULT.match(line.strip())
         if not match:
-            if line.strip().startswith("RESULT"):
+            if line.strip().startswith("result_"):
                 raise SimulationError("unparsed result line: %r" % line.strip())
             continue
         name, raw = match.groups()

@@ -42,9 +42,11 @@ run
 meas tran q_cref integ i(vpin_cref) from=0.3u to=1.9u
 meas tran q_dp integ i(vpin_dp) from=2.3u to=3.9u
 meas tran q_dn integ i(vpin_dn) from=4.3u to=5.9u
-echo "RESULT q_cref = $&q_cref"
-echo "RESULT q_dp = $&q_dp"
-echo "RESULT q_dn = $&q_dn"
+set numdgt=12
+let result_q_cref = q_cref
+let result_q_dp = q_dp
+let result_q_dn = q_dn
+print result_q_cref result_q_dp result_q_dn
 .endc
 """ % (V_ZERO, options), environment=("benches/nodecap.sp",))
     result = spice.run(corner, "nodecap", deck, ["q_cref", "q_dp", "q_dn"])
@@ -73,12 +75,13 @@ def point_deck(corner, c_dp, c_dn, trim_code=0, options=OPTIONS):
 set num_threads=1
 save outp outn
 run
-meas tran vp find v(outp) at=%g
-meas tran vn find v(outn) at=%g
-echo "RESULT vp = $&vp"
-echo "RESULT vn = $&vn"
+%s
+%s
+set numdgt=12
+print result_vp result_vn
 .endc
-""" % (c_dp, c_dn, trim_code, options, READ_P, READ_N))
+""" % (c_dp, c_dn, trim_code, options, spice.read_at("outp", "vp", READ_P),
+       spice.read_at("outn", "vn", READ_N)))
 
 
 def run_point(corner, c_dp, c_dn, trim_code=0, options=OPTIONS, tag=""):
@@ -131,7 +134,7 @@ def main():
     with open(corner.folder / "track.csv", "w") as table:
         table.write("c_dp_pf,c_dn_pf,v_p,v_n,ideal_p,ideal_n\n")
         for row in rows:
-            table.write("%g,%g,%.7f,%.7f,%.7f,%.7f\n" % (row["c_dp"], row["c_dn"], row["v_p"],
+            table.write("%g,%g,%.9f,%.9f,%.9f,%.9f\n" % (row["c_dp"], row["c_dn"], row["v_p"],
                                                         row["v_n"], row["ideal_p"], row["ideal_n"]))
     print("abs_err_max_mv = %.4f" % (abs_error_max(rows) * 1e3))
     print("err_max_mv = %.4f" % (tracking_error_max(rows) * 1e3))

@@ -30,31 +30,41 @@ and Vrba, in Robotics, Automation and Control, I-Tech, 2008), sections 2.1 to 2.
 
 ## Results
 
-Figures come from the schematic (transistor netlists with estimated wire loads), from block
-benches run with `signoff sim signoff/gabdiv.toml BENCH --corner CORNER`. No row has been run on an
-extracted layout, and no whole `signoff run` has completed yet. A row shown as open has not been
-measured at every corner.
+Every figure below comes from the schematic (transistor netlists with estimated wire loads) in
+one whole `signoff run signoff/gabdiv.toml`, which ended SIGNOFF OPEN with model_agree as its only
+open row. No row has been run on an extracted layout yet. Mismatch rows draw five fixed-seed
+samples at tt, and the noise row runs each corner at 70 C.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| power_typ | ≤ 0.8 mW | 0.339 | | | met at tt (power) |
-| function_typ, function | ≤ 10 mV at tt, ≤ 20 mV | 0.310 | not run | not run | open, tt only (track) |
-| tracking, tracking_mc | ±1.5 mV | 0.141 | not run | not run | open, tt only, no mismatch (track) |
-| zero_trim, zero_trim_mc | ≤ 0.6 mV | not run | | | open |
-| droop | ≤ 100 uV | not run | | | open |
-| settle | ≤ 50 uV | not run | | | open |
-| buffer_pm | ≥ 60 deg | 82.5 | 82.8 | 82.0 | met (buf_ac) |
-| noise at 70 C, estimate | ≤ 80 uV rms | 61.2 | 60.8 | 61.9 | met (noise) |
-| startup | ≤ 20 us | 0 | not run | not run | open, tt only (startup) |
-| model_agree | ≤ 0.3 mV | no model yet | | | open |
+| power_typ | ≤ 0.8 mW | 0.339 | | | met |
+| function_typ | ≤ 10 mV | 0.305 | | | met |
+| function | ≤ 20 mV | 0.305 | 0.280 | 0.381 | met |
+| tracking | ±1.5 mV | 0.136 | 0.158 | 0.104 | met |
+| tracking_stretch | ±0.5 mV | 0.136 | 0.158 | 0.104 | met (stretch) |
+| tracking_mc | ±1.5 mV | 0.089 to 0.187 | | | met |
+| zero_trim | ≤ 0.6 mV | 0.045 | 0.335 | 0.344 | met |
+| zero_trim_mc | ≤ 0.6 mV | 0.103 to 0.374 | | | met |
+| droop | ≤ 100 µV | 0.019 | 0.007 | 4.24 | met |
+| droop_stretch | ≤ 30 µV | 0.019 | 0.007 | 4.24 | met (stretch) |
+| settle | ≤ 50 µV | 5.3 | 5.4 | 8.9 | met |
+| buffer_pm | ≥ 60 deg | 82.5 | 82.8 | 82.0 | met |
+| noise at 70 C, estimate | ≤ 80 µV rms | 61.2 | 60.8 | 61.9 | met |
+| startup | ≤ 20 µs | −0.27 | −0.29 | −0.29 | met |
+| model_agree | ≤ 0.3 mV | not measured | | | pending, no model yet |
+| trim_step (project row) | ≤ 0.18 LSB | 0.0018 | 0.0017 | 0.0020 | met |
 
-Block benches outside the locked rows: trim_dnl gives a worst step error of 0.0018, 0.0017 and
-0.0020 LSB (at most 0.18), sh_step a held-minus-input spread of 0.015, 0.038 and 0.008 mV (at most
-0.3), and closing a closing-charge effect on tracking of 0.076, 0.067 and 0.056 mV (at most 0.15),
-each at tt, ss_cold and ff_hot. At tt the track bench measured node capacitances of 0.31 pF
-(CREF) and 5.40 pF (DP, DN), the bias drew 15.1 uA, and with the references applied before the
-supply VREFH peaked at 80.7 mA (startup bench, reported only). The held voltages are printed with
-six significant digits, a 10 uV resolution. The CI time has not been measured yet.
+The settle figures are from the same configuration run bench by bench with `signoff sim` after
+the settle deck was changed to resolve its difference below 1 µV. The whole run before that change
+read 5, 5 and 8 µV. A negative start-up time means that the reference current is within 5 % of its
+running value before VDD reaches 90 %. The trim_step row is the project's own: the worst error of
+one trim step over every code of both signs and the sign change.
+
+At tt the track bench measured node capacitances of 0.307 pF (CREF) and 5.40 pF (DP, DN), and the
+bias drew 15.1 µA. With the references applied before the supply VREFH peaked at 80.6 mA (startup
+bench, reported only). The closing and sh_step benches run outside CI (`make review-runs`), and
+their figures are in the design review. The tolerance check (`make convergence`) and the CI time
+are recorded below.
 
 ## Pins
 

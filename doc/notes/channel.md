@@ -1,12 +1,33 @@
 # Whole-channel simulation notes
 
-## Operating point with floating hold nodes
+## Operating point with floating nodes
 
 The first track run at tt stopped with "Transient op failed, timestep too small". With SHT low at
 t = 0 the hold nodes float, and neither gmin nor source stepping converged, with or without the
-trim array and the pad diodes (op-only runs of each variant). Every whole-channel deck now sets
-rshunt=1e12. A 1 Tohm shunt drains a 5 pF hold node at 1.9 V by at most about 9 uV in the 20 us
-droop window, which makes the droop figure pessimistic by that amount.
+trim array and the pad diodes (op-only runs of each variant). The track, trim, settle and power
+decks set rshunt=1e12 for that reason.
+
+A shunt or the default gmin of 1e-12 S drains about 2 pA from a hold node at 1.9 V, which is the
+size of the leakage that the droop row measures. With only its lost vectors mended, the droop
+bench read 20 µV to 25 µV at every corner, nearly flat in temperature, which is the simulator's
+current and not the circuit's. The droop deck therefore sets gmin=1e-15 and no rshunt, and holds
+both hold nodes at Vrefl (where they start tracking) with `.ic` during the operating point. ngspice
+releases an `.ic` node when the transient starts, so the hold nodes then move only with the
+circuit. The shunts left are then 1.9 fA a junction, about five hundred times below the 1 pA that
+leaks at ff_hot.
+
+The start-up deck's running reference keeps every phase low, so the sensor pins float as well as
+the hold nodes. Its operating point failed gmin and source stepping and fell back to a transient
+one, which signoff notes as a possibly unsettled node. It now holds DP, DN and both hold nodes at
+ground with `.ic`, with gmin=1e-15 and no rshunt, and the operating point converges by gmin
+stepping at every corner. The case with the references present before the supply started from
+VREFH at 2.5 V with VDD at ground, whose operating point also fell back at ss_cold. The references
+now rise in the first 0.1 µs of that run, so it starts from ground like the others.
+
+In the track, trim, settle and power decks rshunt=1e12 stays. A hold node loses at most about
+0.8 µV to it in the 2 µs from the start of the hold to the read instant of the track and trim
+benches, the same on both sides to within the voltage difference. The settle figure is read on
+driven nodes, and the power figure sees picoamperes against microamperes.
 
 ## Run time
 
@@ -19,4 +40,20 @@ been run yet.
 
 Vectors made by let and meas belong to the plot of their analysis, so they were gone after the
 next reset and tran in the start-up deck. Values that later runs need are now kept as control
-variables (set name = "$&vector").
+variables (set name = "$&vector"). The droop deck had the same fault: the drifts of the first
+sensor setting were out of scope after the swapped run, so droop_uv was never set and the row gave
+no value at any corner. It now keeps each drift as a control variable before the next run.
+
+## Resolution of the read outputs
+
+echo prints six significant digits, so the held outputs that the track and trim benches read came
+in 10 µV steps, and a measure keeps seven. The benches now read each output twice, first directly
+and then as the remainder against that first reading, add the two and print the sum with twelve
+digits. The droop deck reads each drift the same way, against its first reading.
+
+## Start-up time and its sign
+
+The start-up deck clamped a negative time to zero, so it printed 0 µs at every corner and hid how
+early the current settles. It now prints the signed time from VDD at 90 % to the last instant that
+the reference current is outside its 5 % band, and VDD at that instant. When the band is never
+reached the instant is the end of the run, which the bench reports as 1000 µs.

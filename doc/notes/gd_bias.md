@@ -45,6 +45,25 @@ less than the −35 % to +75 % allowed for, because the core is in moderate inve
 in strong inversion. The startup bench of the project holds the row, and these figures come from
 a separate transient run of the same circuit.
 
+## Start-up figures and the planted fault
+
+The startup bench prints the signed time from VDD at 90 % to the last instant that v(nr) is outside
+5 % of the running value, which comes from a separate run at full supply guided into the running
+state. On the schematic (`signoff sim signoff/gabdiv.toml startup --corner tt,ss_cold,ff_hot`):
+
+| corner | 1 µs ramp (µs) | VDD then (V) | 100 µs ramp (µs) | VDD then (V) | v(nr) running (mV) |
+|---|---|---|---|---|---|
+| tt | −0.27 | 2.09 | −21.4 | 2.26 | 83.7 |
+| ss_cold | −0.29 | 2.02 | −18.9 | 2.34 | 76.1 |
+| ff_hot | −0.29 | 2.21 | −23.0 | 2.41 | 97.4 |
+
+The planted fault (tests/faults/startup_never_fires.patch) ties the gate of xmpu to VDD, so the
+start-up device never fires. In a copy with the patch applied, the same command gave 26.1 µs at
+tt (the core starts late from leakage), 1000 µs at ss_cold (the core never leaves its zero-current
+state, and both ramps end 100 % away from the running value) and 0.96 µs at ff_hot, where junction
+leakage at 70 C starts the core by itself. The startup row therefore catches the fault at tt and
+ss_cold, and not at ff_hot.
+
 ## Design failures
 
 The first pull-up, 0.3 µm by 20 µm, sourced 1.5 µA because of the narrow-width effect, more
