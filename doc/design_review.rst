@@ -36,7 +36,7 @@ results table). No finding has been run on an extracted layout yet.
      - About 230 channel cycles per CI run at tight tolerances exceed the 30 minute aim.
      - degrades CI
      - Short cycle for track and trim, tolerances from a convergence check.
-     - `make convergence` runs track, trim, settle and droop at tt at reltol 1e-4 and 1e-5. Its record and the CI time are in the README.
+     - `make convergence` at tt: reltol 1e-5 moved tracking by −1.2 uV, zero_trim by −0.9 uV, settle by +0.7 nV and droop by +2.6 nV, each under a tenth of its margin. The CI time is in the README.
    * - DR5
      - A 4 pF hold capacitor gives 36 uV of kT/C at cap bcs.
      - block budget inconsistent

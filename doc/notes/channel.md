@@ -29,12 +29,29 @@ In the track, trim, settle and power decks rshunt=1e12 stays. A hold node loses 
 benches, the same on both sides to within the voltage difference. The settle figure is read on
 driven nodes, and the power figure sees picoamperes against microamperes.
 
-## Run time
+## Run time and tolerance
 
 With abstol=1e-14, vntol=1e-7 and chgtol=1e-17 one short cycle of the channel ran past 500 s at
-tt. With the default abstol, vntol and chgtol and gear at reltol=1e-4, 4 us of the same cycle took
-6 s. The decks now use the relaxed set. The convergence check at ten times tighter reltol has not
-been run yet.
+tt. With the default abstol, vntol and chgtol and gear at reltol=1e-4, 4 µs of the same cycle took
+6 s. The decks use the relaxed set.
+
+`make convergence` runs the track, trim, settle and droop benches at tt, without mismatch
+samples, at their reltol of 1e-4 and in a copy of the sources at 1e-5, and passes a row when the
+tighter run moves its figure by less than a tenth of the margin that the normal run leaves. Its
+run on the schematic took 14 min 51 s on 8 cores and passed every row:
+
+| bench | row | limit | reltol 1e-4 | reltol 1e-5 | shift | margin / 10 |
+|---|---|---|---|---|---|---|
+| track | function_typ | 10 mV | 0.305 | 0.304 | −0.001 | 0.97 |
+| track | function | 20 mV | 0.305 | 0.304 | −0.001 | 1.97 |
+| track | tracking | 1.5 mV | 0.1358 | 0.1346 | −0.0012 | 0.136 |
+| trim | zero_trim | 0.6 mV | 0.0453 | 0.0444 | −0.0009 | 0.0555 |
+| settle | settle | 50 µV | 5.2963 | 5.297 | +0.0007 | 4.47 |
+| droop | droop | 100 µV | 0.0189 | 0.0215 | +0.0026 | 10 |
+
+The check ran at tt only. At ss_cold and ff_hot zero_trim leaves a margin of about 0.26 mV, so
+a tenth is 26 µV, and the shift at tt (0.9 µV) is well inside it, but those corners have not been
+run at 1e-5.
 
 ## Plot-local vectors
 
