@@ -77,13 +77,15 @@ def judge(normal, tight, rows):
     return verdicts
 
 
-def tightened_copy(folder):
-    """The project's sources in folder, with every deck's reltol ten times tighter."""
+def source_copy(folder, tighten=False):
+    """The project's sources in folder, with every deck's reltol ten times tighter if asked."""
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     for part in ["cells", "benches", "gabdiv", "signoff"]:
         shutil.copytree(ROOT / part, folder / part, ignore=shutil.ignore_patterns("__pycache__"))
+    if not tighten:
+        return folder
     changed = 0
     for deck in (folder / "benches").glob("*.sp"):
         text = deck.read_text()
@@ -110,13 +112,8 @@ def simulate(project, bench, reltol):
 
 def main(benches):
     rows = limits(ROOT / "signoff" / "gabdiv.limits.toml")
-    normal_copy = ROOT / "build" / "convergence" / "normal"
-    tight_copy = ROOT / "build" / "convergence" / "tight"
-    tightened_copy(tight_copy)
-    if normal_copy.exists():
-        shutil.rmtree(normal_copy)
-    for part in ["cells", "benches", "gabdiv", "signoff"]:
-        shutil.copytree(ROOT / part, normal_copy / part, ignore=shutil.ignore_patterns("__pycache__"))
+    normal_copy = source_copy(ROOT / "build" / "convergence" / "normal")
+    tight_copy = source_copy(ROOT / "build" / "convergence" / "tight", tighten=True)
     print("| bench | row | limit | reltol 1e-4 | reltol 1e-5 | shift | margin / 10 | converged |")
     print("|---|---|---|---|---|---|---|---|")
     failed = 0

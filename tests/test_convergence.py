@@ -67,3 +67,10 @@ def test_locked_rows_hold_the_binding_maxima():
     assert rows["tracking"] == ("track.err_max_mv", 1.5)
     assert "tracking_stretch" not in rows and "tracking_mc" not in rows
     assert "buffer_pm" not in rows
+
+
+def test_tightened_copy_changes_every_deck_reltol(tmp_path):
+    copy = convergence.source_copy(tmp_path / "tight", tighten=True)
+    decks = [deck.read_text() for deck in (copy / "benches").glob("*.sp")]
+    assert not any(convergence.NORMAL in deck for deck in decks)
+    assert any(convergence.TIGHT in deck for deck in decks)
