@@ -31,9 +31,10 @@ and Vrba, in Robotics, Automation and Control, I-Tech, 2008), sections 2.1 to 2.
 ## Results
 
 Every figure below comes from the schematic (transistor netlists with estimated wire loads) in
-one whole `signoff run signoff/gabdiv.toml`, which ended SIGNOFF OPEN with model_agree as its only
-open row. No row has been run on an extracted layout yet. Mismatch rows draw five fixed-seed
-samples at tt, and the noise row runs each corner at 70 C.
+the whole `signoff run signoff/gabdiv.toml` of a clean-clone `.ci/run` on 22 December 2026, which
+ended SIGNOFF OPEN with model_agree as its only open row and took 15 min 0 s on 8 cores, pytest
+and the planted fault included. No row has been run on an extracted layout yet. Mismatch rows draw
+five fixed-seed samples at tt, and the noise row runs each corner at 70 C.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
@@ -47,24 +48,24 @@ samples at tt, and the noise row runs each corner at 70 C.
 | zero_trim_mc | ≤ 0.6 mV | 0.103 to 0.374 | | | met |
 | droop | ≤ 100 µV | 0.019 | 0.007 | 4.24 | met |
 | droop_stretch | ≤ 30 µV | 0.019 | 0.007 | 4.24 | met (stretch) |
-| settle | ≤ 50 µV | 5.3 | 5.4 | 8.9 | met |
+| settle | ≤ 50 µV | 5.30 | 5.36 | 8.85 | met |
 | buffer_pm | ≥ 60 deg | 82.5 | 82.8 | 82.0 | met |
 | noise at 70 C, estimate | ≤ 80 µV rms | 61.2 | 60.8 | 61.9 | met |
 | startup | ≤ 20 µs | −0.27 | −0.29 | −0.29 | met |
 | model_agree | ≤ 0.3 mV | not measured | | | pending, no model yet |
 | trim_step (project row) | ≤ 0.18 LSB | 0.0018 | 0.0017 | 0.0020 | met |
 
-The settle figures are from the same configuration run bench by bench with `signoff sim` after
-the settle deck was changed to resolve its difference below 1 µV. The whole run before that change
-read 5, 5 and 8 µV. A negative start-up time means that the reference current is within 5 % of its
-running value before VDD reaches 90 %. The trim_step row is the project's own: the worst error of
-one trim step over every code of both signs and the sign change.
+A negative start-up time means that the reference current is within 5 % of its running value
+before VDD reaches 90 %. The trim_step row is the project's own: the worst error of one trim step
+over every code of both signs and the sign change.
 
 At tt the track bench measured node capacitances of 0.307 pF (CREF) and 5.40 pF (DP, DN), and the
 bias drew 15.1 µA. With the references applied before the supply VREFH peaked at 80.6 mA (startup
 bench, reported only). The closing and sh_step benches run outside CI (`make review-runs`), and
-their figures are in the design review. The tolerance check (`make convergence`) and the CI time
-are recorded below.
+their figures are in the design review. `make convergence` reruns the track, trim, settle and
+droop benches at tt at ten times tighter reltol. Its last run moved every figure by less than a
+tenth of its margin (tracking by 1.2 µV, zero_trim by 0.9 µV), and the design notes of the channel
+hold its table.
 
 ## Pins
 
