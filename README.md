@@ -97,5 +97,10 @@ On a fresh machine with the IHP SG13G2 kit under PDK_ROOT, ngspice and signoff:
     make demo      # the channel at typical over the nine sensor points (POINTS="50,250 150,150")
     make test      # pytest, then signoff run on every configuration in signoff/, then signoff/pending
 
+Runs outside CI, whose results are recorded in doc/:
+
+    make review-runs   # the closing and sh_step benches of the design review at every corner
+    make convergence   # track, trim, settle and droop at tt at reltol 1e-4 and 1e-5
+
 signoff is the project's sign-off tool and must be installed. Only a run whose last line is
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item stands in signoff/pending.

@@ -66,7 +66,10 @@ no value at any corner. It now keeps each drift as a control variable before the
 echo prints six significant digits, so the held outputs that the track and trim benches read came
 in 10 µV steps, and a measure keeps seven. The benches now read each output twice, first directly
 and then as the remainder against that first reading, add the two and print the sum with twelve
-digits. The droop deck reads each drift the same way, against its first reading.
+digits. The droop deck reads each drift the same way, against its first reading. The settle deck read
+its nodes directly and printed 5, 5 and 8 µV at tt, ss_cold and ff_hot, whole microvolts from the
+seven digits of meas. It now reads each node against its final value and gives 5.30, 5.36 and
+8.85 µV.
 
 ## Start-up time and its sign
 
