@@ -27,8 +27,8 @@ alterparam ramp_t=1u
 reset
 tran 20n 60u 0 20n
 let band = abs(v(xdut.xbias.nr)/ $nr_ref - 1) gt 0.05
-let entered = vecmax(time*band)
 let last_out = vecmax(vector(length(time))*band)
+let entered = time[last_out]
 let vdd_entered = v(vdd)[last_out]
 let settled = entered*1e6 - 1.9
 let ending = abs(v(xdut.xbias.nr)[length(time)-1]/ $nr_ref - 1)*100
@@ -41,8 +41,8 @@ alterparam ramp_t=100u
 reset
 tran 50n 160u 0 50n
 let band = abs(v(xdut.xbias.nr)/ $nr_ref - 1) gt 0.05
-let entered = vecmax(time*band)
 let last_out = vecmax(vector(length(time))*band)
+let entered = time[last_out]
 let vdd_entered = v(vdd)[last_out]
 let settled = entered*1e6 - 91
 let ending = abs(v(xdut.xbias.nr)[length(time)-1]/ $nr_ref - 1)*100
