@@ -29,6 +29,14 @@ In the track, trim, settle and power decks rshunt=1e12 stays. A hold node loses 
 benches, the same on both sides to within the voltage difference. The settle figure is read on
 driven nodes, and the power figure sees picoamperes against microamperes.
 
+The estimate was checked with one track run at tt (schematic, 22 Dec 2026, `signoff sim
+signoff/gabdiv.toml track --corner tt` in a copy with rshunt=1e14, a hundred times less drain).
+Eight of the nine sensor points converged, and their held outputs moved by at most 3.4 µV against
+the run with rshunt=1e12 (2.2 µV on the DP side, 3.4 µV on the DN side at 250/150 pF), which
+includes the spread of a different time-step history. That is under 0.3 % of the tracking margin.
+The ninth point (200/100 pF) stopped at its operating point with "timestep too small" in a pad
+diode, as did two of the five mismatch samples, so rshunt=1e12 stays.
+
 ## Run time and tolerance
 
 With abstol=1e-14, vntol=1e-7 and chgtol=1e-17 one short cycle of the channel ran past 500 s at
