@@ -13,27 +13,42 @@ Vrefl vrefl_ideal 0 {vrefl}
 Vlow phase_lo 0 0
 Vhigh phase_hi 0 {vdd}
 
-* closing charge of s2 at three node levels
-* cref and dp sit on one stiff source through their own ammeters. the sum of both currents over
-* a closing edge is the charge that s2 takes from the joined node.
+* closing charge of s2 and of s4 at three node levels
+* cref and the sensor pin sit on one stiff source through their own ammeters. the sum of both
+* currents over a closing edge is the charge that the switch takes from the joined node. the two
+* fixtures close together, so each sees the same supply.
 Vclose_node close_node 0 pwl(0 {v_lo} 0.6u {v_lo} 0.65u {v_mid} 1.2u {v_mid} 1.25u {v_hi})
-Vq_close_cref close_node close_cref 0
-Vq_close_dp close_node close_dp 0
+Vclose_phase close_phase_drv 0 pwl(0 0 0.2u 0 {0.2u+t_edge} {vdd} 0.5u {vdd} {0.5u+t_edge} 0
++ 0.8u 0 {0.8u+t_edge} {vdd} 1.1u {vdd} {1.1u+t_edge} 0
++ 1.4u 0 {1.4u+t_edge} {vdd} 1.7u {vdd} {1.7u+t_edge} 0)
 Rclose_refh vrefh_ideal close_refh_l 10
 Lclose_refh close_refh_l close_refh 5n
 Rclose_refl vrefl_ideal close_refl_l 10
 Lclose_refl close_refl_l close_refl 5n
+
+* s2 with dn clamped by s5
+Vq_close_cref close_node close_cref 0
+Vq_close_dp close_node close_dp 0
 Cclose_dn close_dn 0 {c_sensor+c_couple}
-Vclose_s2 close_s2_drv 0 pwl(0 0 0.2u 0 {0.2u+t_edge} {vdd} 0.5u {vdd} {0.5u+t_edge} 0
-+ 0.8u 0 {0.8u+t_edge} {vdd} 1.1u {vdd} {1.1u+t_edge} 0
-+ 1.4u 0 {1.4u+t_edge} {vdd} 1.7u {vdd} {1.7u+t_edge} 0)
-Rclose_s2 close_s2_drv close_s2 50
+Rclose_s2 close_phase_drv close_s2 50
 Rclose_s1 phase_lo close_s1 50
 Rclose_s3 phase_lo close_s3 50
 Rclose_s4 phase_lo close_s4 50
 Rclose_s5 phase_hi close_s5 50
 xclose vdd 0 close_refh close_refl close_cref close_dp close_dn
 + close_s1 close_s2 close_s3 close_s4 close_s5 gd_switches
+
+* s4 with dp clamped by s3
+Vq_close4_cref close_node close4_cref 0
+Vq_close4_dn close_node close4_dn 0
+Cclose4_dp close4_dp 0 {c_sensor+c_couple}
+Rclose4_s4 close_phase_drv close4_s4 50
+Rclose4_s1 phase_lo close4_s1 50
+Rclose4_s2 phase_lo close4_s2 50
+Rclose4_s3 phase_hi close4_s3 50
+Rclose4_s5 phase_lo close4_s5 50
+xclose4 vdd 0 close_refh close_refl close4_cref close4_dp close4_dn
++ close4_s1 close4_s2 close4_s3 close4_s4 close4_s5 gd_switches
 
 * opening residue of s1, s3 and s5 into their real loads
 * the three switches open one after another, so each pin current integrates to one residue.
@@ -122,9 +137,11 @@ let cj_dp_ff = abs(imag(i(vcj_dp_dp)))/(2*pi*1meg)*1e15
 let cj_dn_ff = abs(imag(i(vcj_dn_dn)))/(2*pi*1meg)*1e15
 
 * vectors stay in their own plot, so the figures are kept as variables
+let cj_dp_dn_diff_ff = cj_dp_ff - cj_dn_ff
 set cj_cref_ff = "$&cj_cref_ff"
 set cj_dp_ff = "$&cj_dp_ff"
 set cj_dn_ff = "$&cj_dn_ff"
+set cj_dp_dn_diff_ff = "$&cj_dp_dn_diff_ff"
 
 * on-resistance
 dc vron_node 1.1 1.95 0.01
@@ -169,34 +186,56 @@ set ron_s5_ohm = "$&ron_s5_ohm"
 
 * closing and opening charges
 tran 0.1n 1.9u 0 0.5n
-let i_close = i(vq_close_cref)+i(vq_close_dp)
-let q_close_1v15 = 1e30
-let q_close_1v50 = 1e30
-let q_close_1v93 = 1e30
+let i_close_s2 = i(vq_close_cref)+i(vq_close_dp)
+let i_close_s4 = i(vq_close4_cref)+i(vq_close4_dn)
+let q_close_s2_1v15 = 1e30
+let q_close_s2_1v50 = 1e30
+let q_close_s2_1v93 = 1e30
+let q_close_s4_1v15 = 1e30
+let q_close_s4_1v50 = 1e30
+let q_close_s4_1v93 = 1e30
 let q_s1 = 1e30
 let q_s3 = 1e30
 let q_s5 = 1e30
-meas tran q_close_1v15 integ i_close from=0.18u to=0.48u > /dev/null
-meas tran q_close_1v50 integ i_close from=0.78u to=1.08u > /dev/null
-meas tran q_close_1v93 integ i_close from=1.38u to=1.68u > /dev/null
+meas tran q_close_s2_1v15 integ i_close_s2 from=0.18u to=0.48u > /dev/null
+meas tran q_close_s2_1v50 integ i_close_s2 from=0.78u to=1.08u > /dev/null
+meas tran q_close_s2_1v93 integ i_close_s2 from=1.38u to=1.68u > /dev/null
+meas tran q_close_s4_1v15 integ i_close_s4 from=0.18u to=0.48u > /dev/null
+meas tran q_close_s4_1v50 integ i_close_s4 from=0.78u to=1.08u > /dev/null
+meas tran q_close_s4_1v93 integ i_close_s4 from=1.38u to=1.68u > /dev/null
 meas tran q_s1 integ i(vq_open_cref) from=0.28u to=0.85u > /dev/null
 meas tran q_s3 integ i(vq_open_dp) from=0.88u to=1.45u > /dev/null
 meas tran q_s5 integ i(vq_open_dn) from=1.48u to=1.88u > /dev/null
-if abs(q_close_1v15) > 1e29 | abs(q_close_1v50) > 1e29 | abs(q_close_1v93) > 1e29
+if abs(q_close_s2_1v15) > 1e29 | abs(q_close_s2_1v50) > 1e29 | abs(q_close_s2_1v93) > 1e29
+  set failed = 1
+end
+if abs(q_close_s4_1v15) > 1e29 | abs(q_close_s4_1v50) > 1e29 | abs(q_close_s4_1v93) > 1e29
   set failed = 1
 end
 if abs(q_s1) > 1e29 | abs(q_s3) > 1e29 | abs(q_s5) > 1e29
   set failed = 1
 end
-let q_close_1v15_fc = q_close_1v15*1e15
-let q_close_1v50_fc = q_close_1v50*1e15
-let q_close_1v93_fc = q_close_1v93*1e15
+* an integ window that ends past the run reads 0 and is not reported as failed
+if vecmax(time) < 1.88u
+  set failed = 1
+end
+let q_close_s2_1v15_fc = q_close_s2_1v15*1e15
+let q_close_s2_1v50_fc = q_close_s2_1v50*1e15
+let q_close_s2_1v93_fc = q_close_s2_1v93*1e15
+let q_close_s4_1v15_fc = q_close_s4_1v15*1e15
+let q_close_s4_1v50_fc = q_close_s4_1v50*1e15
+let q_close_s4_1v93_fc = q_close_s4_1v93*1e15
 let q_s1_fc = q_s1*1e15
 let q_s3_fc = q_s3*1e15
 let q_s5_fc = q_s5*1e15
 
-* closing charge as tracking error, (50, 250) pf against (150, 150) pf
-let q_close_track_mv = abs(q_close_1v93/177p - q_close_1v15/377p)*1e3
+* closing charge as tracking error, (50, 250) pf against (150, 150) pf, the worse side counts
+let q_close_s2_track_mv = abs(q_close_s2_1v93/177p - q_close_s2_1v15/377p)*1e3
+let q_close_s4_track_mv = abs(q_close_s4_1v93/177p - q_close_s4_1v15/377p)*1e3
+let q_close_track_mv = q_close_s2_track_mv
+if q_close_s4_track_mv > q_close_s2_track_mv
+  let q_close_track_mv = q_close_s4_track_mv
+end
 
 if $failed > 0
   echo "closing: a measure failed, no figure printed"
@@ -206,6 +245,7 @@ end
 echo "cj_cref_ff = $cj_cref_ff"
 echo "cj_dp_ff = $cj_dp_ff"
 echo "cj_dn_ff = $cj_dn_ff"
+echo "cj_dp_dn_diff_ff = $cj_dp_dn_diff_ff"
 echo "ron_s2_1v10_ohm = $ron_s2_1v10_ohm"
 echo "ron_s2_1v50_ohm = $ron_s2_1v50_ohm"
 echo "ron_s2_1v95_ohm = $ron_s2_1v95_ohm"
@@ -217,9 +257,14 @@ echo "ron_s4_max_ohm = $ron_s4_max_ohm"
 echo "ron_s1_ohm = $ron_s1_ohm"
 echo "ron_s3_ohm = $ron_s3_ohm"
 echo "ron_s5_ohm = $ron_s5_ohm"
-echo "q_close_1v15_fc = $&q_close_1v15_fc"
-echo "q_close_1v50_fc = $&q_close_1v50_fc"
-echo "q_close_1v93_fc = $&q_close_1v93_fc"
+echo "q_close_s2_1v15_fc = $&q_close_s2_1v15_fc"
+echo "q_close_s2_1v50_fc = $&q_close_s2_1v50_fc"
+echo "q_close_s2_1v93_fc = $&q_close_s2_1v93_fc"
+echo "q_close_s4_1v15_fc = $&q_close_s4_1v15_fc"
+echo "q_close_s4_1v50_fc = $&q_close_s4_1v50_fc"
+echo "q_close_s4_1v93_fc = $&q_close_s4_1v93_fc"
+echo "q_close_s2_track_mv = $&q_close_s2_track_mv"
+echo "q_close_s4_track_mv = $&q_close_s4_track_mv"
 echo "q_close_track_mv = $&q_close_track_mv"
 echo "q_s1_fc = $&q_s1_fc"
 echo "q_s3_fc = $&q_s3_fc"
