@@ -1,15 +1,25 @@
 PYTHON ?= python3
+# the kit's PCells load in the Python that has the klayout module
+KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),/opt/eda/bin/python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ff_hot
 BENCH ?= track
 CORNER ?= tt
 
-.PHONY: demo test unit signoff pending sim review-runs convergence clean
+.PHONY: demo test layout layout-png unit signoff pending sim review-runs convergence clean
 
 demo:
 	$(PYTHON) -m gabdiv.demo $(POINTS)
 
-test: unit signoff pending
+test: layout unit signoff pending
+
+layout:
+	$(KLAYOUT_PYTHON) layout/core.py
+
+# plots of the drawn cells for the datasheet
+layout-png: layout
+	$(KLAYOUT_PYTHON) layout/render.py gd_switches doc/layout_gd_switches.png
+	$(KLAYOUT_PYTHON) layout/render.py gd_trim doc/layout_gd_trim.png
 
 unit:
 	$(PYTHON) -m pytest -q tests

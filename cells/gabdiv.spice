@@ -38,12 +38,13 @@ xcpad_cref CREF VSS cparasitic c=120f
 xcpad_dp DP VSS cparasitic c=120f
 xcpad_dn DN VSS cparasitic c=120f
 
-* wire estimates, pad to core and across the core
+* wire estimates, pad to core and between blocks
+* the wiring inside gd_switches and gd_trim comes from their extracted layouts
 xcw_vrefh VREFH VSS cparasitic c=60f
-xcw_vrefl VREFL VSS cparasitic c=80f
-xcw_cref CREF VSS cparasitic c=80f
-xcw_dp DP VSS cparasitic c=100f
-xcw_dn DN VSS cparasitic c=100f
+xcw_vrefl VREFL VSS cparasitic c=60f
+xcw_cref CREF VSS cparasitic c=60f
+xcw_dp DP VSS cparasitic c=70f
+xcw_dn DN VSS cparasitic c=70f
 xcw_holdp holdp VSS cparasitic c=10f
 xcw_holdn holdn VSS cparasitic c=10f
 xcw_outp OUTP VSS cparasitic c=60f
