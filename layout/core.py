@@ -67,14 +67,14 @@ def draw_gd_switches():
 
 # gd_trim
 
-UNIT = 12.89
-PITCH_X = 24.0
-PITCH_Y = 20.0
-TAB_Y = 2.0
-LINE_W = 0.2
-TRACK = 0.6
+TRIM_UNIT = 12.89
+TRIM_PITCH_X = 24.0
+TRIM_PITCH_Y = 20.0
+TRIM_TAB_Y = 2.0
+TRIM_LINE_W = 0.2
+TRIM_TRACK = 0.6
 
-# half columns 0 (outer) to 7 (centre); bits 0 to 5, "spare", or "dummy"
+# bits 5 and 4 by whole columns, the lower bits and the spare in the two centre columns
 def trim_bit(column, row):
     if column in (0, 1, 6, 7):
         return 5
@@ -87,75 +87,75 @@ def trim_bit(column, row):
     return {(3, 3): 0, (4, 4): "spare"}.get((column, row), 1)
 
 
-def mim_left(column):
-    return -(8 - column) * PITCH_X + (PITCH_X - UNIT) / 2
+def trim_mim_left(column):
+    return -(8 - column) * TRIM_PITCH_X + (TRIM_PITCH_X - TRIM_UNIT) / 2
 
 
-def mim_bottom(row):
-    return row * PITCH_Y
+def trim_mim_bottom(row):
+    return row * TRIM_PITCH_Y
 
 
-def channel(index):
-    return -(8 - index) * PITCH_X
+def trim_channel(index):
+    return -(8 - index) * TRIM_PITCH_X
 
 
-# the four lines of the centre channel, left to right
-CENTRE_BITS = (0, 3, 2, 1)
-CENTRE_LINES = {bit: channel(4) - 3.3 + 2.2 * place for place, bit in enumerate(CENTRE_BITS)}
-SPARE_LINE = channel(5) - 1.5
+# lines of the centre channel, left to right
+TRIM_CENTRE_BITS = (0, 3, 2, 1)
+TRIM_CENTRE_LINES = {bit: trim_channel(4) - 3.6 + 2.4 * place for place, bit in enumerate(TRIM_CENTRE_BITS)}
+TRIM_SPARE_LINE = trim_channel(5) - 1.5
 
 
-def line_of(column, bit):
-    """x of the bit line that serves a unit of this column."""
+def trim_line_of(column, bit):
     if column in (3, 4):
-        return SPARE_LINE if bit == "spare" else CENTRE_LINES[bit]
+        return TRIM_SPARE_LINE if bit == "spare" else TRIM_CENTRE_LINES[bit]
     if column < 3:
-        return channel(column + 1)
-    return channel(column) + (1.5 if column == 5 else 0)
+        return trim_channel(column + 1)
+    return trim_channel(column) + (1.5 if column == 5 else 0)
 
 
 # switch area, y of tracks and rows
-NRING_TOP = -33.0
-ZONE_A = -34.2
-N_TOP = -38.0
-NRING_BOTTOM = -50.0
-ZONE_B = -50.6
-PRING_TOP = -57.42
-P_BOTTOM = -69.0
-ZONE_C = -69.8
-PRING_BOTTOM = -74.0
-RING_X = 206.0
-FANOUT = (-23.0, -25.4, -27.8)
+TRIM_NRING_TOP = -33.0
+TRIM_ZONE_A = -34.2
+TRIM_N_TOP = -38.0
+TRIM_NRING_BOTTOM = -50.0
+TRIM_ZONE_B = -50.6
+TRIM_PRING_TOP = -57.42
+TRIM_P_BOTTOM = -69.0
+TRIM_ZONE_C = -69.8
+TRIM_PRING_BOTTOM = -74.0
+TRIM_RING_X = 206.0
+TRIM_FANOUT = (-23.0, -25.4, -27.8)
 
-A_TRACKS = ("bot", "dp", "vss", "x", "enb", "en")
-C_TRACKS = ("bot", "dp", "vdd", "enb", "en")
-B_SIGN, B_MIDDLE, B_EN, B_ENB = 6, 7, 8, 9
-
-
-def a_track(name):
-    return ZONE_A - TRACK * A_TRACKS.index(name)
+TRIM_A_TRACKS = ("bot", "dp", "vss", "x", "enb", "en")
+TRIM_C_TRACKS = ("bot", "dp", "vdd", "enb", "en")
+TRIM_B_SIGN, TRIM_B_MIDDLE, TRIM_B_EN, TRIM_B_ENB = 6, 7, 8, 9
 
 
-def c_track(name):
-    return ZONE_C - TRACK * C_TRACKS.index(name)
+def trim_a_track(name):
+    return TRIM_ZONE_A - TRIM_TRACK * TRIM_A_TRACKS.index(name)
 
 
-def b_track(level):
-    return ZONE_B - TRACK * level
+def trim_c_track(name):
+    return TRIM_ZONE_C - TRIM_TRACK * TRIM_C_TRACKS.index(name)
+
+
+def trim_b_track(level):
+    return TRIM_ZONE_B - TRIM_TRACK * level
 
 
 # slices of the DP half, left to right: bit 5, bit 4, then the centre lines in their order
-SLICE_BITS = (5, 4) + CENTRE_BITS
-BOT_X = 1.9
-EN_X = 13.8
-ENB_X = 4.8
+TRIM_SLICE_BITS = (5, 4) + TRIM_CENTRE_BITS
+TRIM_BOT_X = 1.9
+TRIM_EN_X = 13.8
+TRIM_ENB_X = 4.8
+TRIM_T6_X = -9.0
 
 
-def slice_x(place):
-    return channel(4) - 56 + 16 * place - BOT_X
+def trim_slice_x(place):
+    return trim_channel(4) - 56 + 16 * place - TRIM_BOT_X
 
 
-class Side:
+class TrimHalf:
     """Draws into one half; side -1 mirrors x about the centre line of the array."""
 
     def __init__(self, canvas, side):
@@ -205,26 +205,26 @@ class Side:
         self.via2(x, y)
 
 
-def draw_unit(half, column, row):
+def trim_unit(half, column, row):
     """One cap_cmim with its bottom plate tab and via down to its bit line."""
-    left, bottom = mim_left(column), mim_bottom(row)
-    half.place("cmim", {"w": f"{UNIT}u", "l": f"{UNIT}u"}, left, bottom)
+    left, bottom = trim_mim_left(column), trim_mim_bottom(row)
+    half.place("cmim", {"w": f"{TRIM_UNIT}u", "l": f"{TRIM_UNIT}u"}, left, bottom)
     bit = trim_bit(column, row)
-    x = line_of(column, bit)
-    y = bottom + TAB_Y
+    x = trim_line_of(column, bit)
+    y = bottom + TRIM_TAB_Y
     if x > left:
-        half.hline("metal5", y, left + UNIT + 0.5, x + 0.2, 0.6)
+        half.hline("metal5", y, left + TRIM_UNIT + 0.5, x + 0.2, 0.6)
     else:
         half.hline("metal5", y, x - 0.2, left - 0.5, 0.6)
     half.via3_4(x, y)
     if bit == "spare":
-        tie_plates(half, left, bottom, "right")
+        trim_tie_plates(half, left, bottom, "right")
 
 
-def tie_plates(half, left, bottom, direction):
+def trim_tie_plates(half, left, bottom, direction):
     """Top plate to bottom plate through a TopVia1 just outside the MIM, for units on VSS."""
-    right, top = left + UNIT, bottom + UNIT
-    middle_x, middle_y = left + UNIT / 2, bottom + UNIT / 2
+    right, top = left + TRIM_UNIT, bottom + TRIM_UNIT
+    middle_x, middle_y = left + TRIM_UNIT / 2, bottom + TRIM_UNIT / 2
     if direction in ("left", "right"):
         edge, sign = (left, -1) if direction == "left" else (right, 1)
         via = edge + sign * 1.3
@@ -239,78 +239,78 @@ def tie_plates(half, left, bottom, direction):
         half.square("topvia1", middle_x, via, 0.42)
 
 
-def draw_array(half):
+def trim_array(half):
     # units and their tabs
     for column in range(8):
         for row in range(8):
-            draw_unit(half, column, row)
+            trim_unit(half, column, row)
 
     # dummy ring, both plates on VSS
     for column in range(-1, 8):
         for row in (-1, 8):
-            left, bottom = mim_left(column), mim_bottom(row)
-            half.place("cmim", {"w": f"{UNIT}u", "l": f"{UNIT}u"}, left, bottom)
-            tie_plates(half, left, bottom, "left" if column < 0 else ("down" if row < 0 else "up"))
+            left, bottom = trim_mim_left(column), trim_mim_bottom(row)
+            half.place("cmim", {"w": f"{TRIM_UNIT}u", "l": f"{TRIM_UNIT}u"}, left, bottom)
+            trim_tie_plates(half, left, bottom, "left" if column < 0 else ("down" if row < 0 else "up"))
     for row in range(8):
-        left, bottom = mim_left(-1), mim_bottom(row)
-        half.place("cmim", {"w": f"{UNIT}u", "l": f"{UNIT}u"}, left, bottom)
-        tie_plates(half, left, bottom, "left")
-    ring_x = mim_left(-1) + UNIT / 2
+        left, bottom = trim_mim_left(-1), trim_mim_bottom(row)
+        half.place("cmim", {"w": f"{TRIM_UNIT}u", "l": f"{TRIM_UNIT}u"}, left, bottom)
+        trim_tie_plates(half, left, bottom, "left")
+    ring_x = trim_mim_left(-1) + TRIM_UNIT / 2
     for row in (-1, 8):
-        half.hline("metal5", mim_bottom(row) + UNIT / 2, ring_x, 0, 1.0)
-    half.vline("metal5", ring_x, mim_bottom(-1) + UNIT / 2, mim_bottom(8) + UNIT / 2, 1.0)
+        half.hline("metal5", trim_mim_bottom(row) + TRIM_UNIT / 2, ring_x, 0, 1.0)
+    half.vline("metal5", ring_x, trim_mim_bottom(-1) + TRIM_UNIT / 2, trim_mim_bottom(8) + TRIM_UNIT / 2, 1.0)
 
     # ring to the ptap ring of the switch area
-    half.vline("metal5", ring_x, mim_bottom(-1), NRING_TOP - 0.25, 1.0)
-    half.place("via_stack", {"b_layer": "Metal1", "t_layer": "Metal5", "vn_columns": 2, "vn_rows": 2}, ring_x, NRING_TOP - 0.25)
+    half.vline("metal5", ring_x, trim_mim_bottom(-1), TRIM_NRING_TOP - 0.25, 1.0)
+    half.place("via_stack", {"b_layer": "Metal1", "t_layer": "Metal5", "vn_columns": 2, "vn_rows": 2}, ring_x, TRIM_NRING_TOP - 0.25)
 
-    # top plates: row straps to the node bus in the outer channel
-    bus = channel(0)
-    inner = mim_left(7) + UNIT - 0.145
+    # row straps to the node bus in the outer channel
+    bus = trim_channel(0)
+    inner = trim_mim_left(7) + TRIM_UNIT - 0.145
     for row in range(8):
-        middle = mim_bottom(row) + UNIT / 2
+        middle = trim_mim_bottom(row) + TRIM_UNIT / 2
         if row == 4:
-            half.hline("topmetal1", middle, bus - 1.5, mim_left(3) + UNIT - 0.145, 3.0)
-            half.hline("topmetal1", middle, mim_left(5) + 0.145, inner, 3.0)
+            half.hline("topmetal1", middle, bus - 1.5, trim_mim_left(3) + TRIM_UNIT - 0.145, 3.0)
+            half.hline("topmetal1", middle, trim_mim_left(5) + 0.145, inner, 3.0)
         else:
             half.hline("topmetal1", middle, bus - 1.5, inner, 3.0)
-    link = mim_left(5) + UNIT / 2
-    half.vline("topmetal1", link, mim_bottom(4) + UNIT / 2, mim_bottom(5) + UNIT / 2, 3.0)
-    half.vline("topmetal1", bus, mim_bottom(7) + UNIT / 2 + 1.5, a_track("dp") - 0.9, 3.0)
-    half.place("via_stack", {"b_layer": "Metal2", "t_layer": "TopMetal1", "vn_columns": 2, "vn_rows": 2}, bus, a_track("dp"))
+    link = trim_mim_left(5) + TRIM_UNIT / 2
+    half.vline("topmetal1", link, trim_mim_bottom(4) + TRIM_UNIT / 2, trim_mim_bottom(5) + TRIM_UNIT / 2, 3.0)
+    half.vline("topmetal1", bus, trim_mim_bottom(7) + TRIM_UNIT / 2 + 1.5, trim_a_track("dp") - 0.9, 3.0)
+    half.place("via_stack", {"b_layer": "Metal2", "t_layer": "TopMetal1", "vn_columns": 2, "vn_rows": 2}, bus, trim_a_track("dp"))
 
-    # bit lines; bits 4 and 5 are joined above the top row
-    channel_y = mim_bottom(7) + UNIT + (PITCH_Y - UNIT) / 2
-    top4, top5 = channel_y - 1.1, channel_y + 1.1
-    low = mim_bottom(0) + TAB_Y
+    # bit lines, bits 4 and 5 joined above the top row
+    channel_y = trim_mim_bottom(7) + TRIM_UNIT + (TRIM_PITCH_Y - TRIM_UNIT) / 2
+    top4, top5 = channel_y - 1.2, channel_y + 1.2
+    low = trim_mim_bottom(0) + TRIM_TAB_Y
     for index in (1, 2, 6, 7):
-        half.vline("metal3", channel(index), top5, low, LINE_W)
-    half.hline("metal3", top5, channel(1), channel(7), LINE_W)
-    for x in (channel(3), channel(5) + 1.5):
-        half.vline("metal3", x, top4, low, LINE_W)
-    half.hline("metal3", top4, channel(3), channel(5) + 1.5, LINE_W)
+        half.vline("metal3", trim_channel(index), top5, low, TRIM_LINE_W)
+    half.hline("metal3", top5, trim_channel(1), trim_channel(7), TRIM_LINE_W)
+    for x in (trim_channel(3), trim_channel(5) + 1.5):
+        half.vline("metal3", x, top4, low, TRIM_LINE_W)
+    half.hline("metal3", top4, trim_channel(3), trim_channel(5) + 1.5, TRIM_LINE_W)
     tops = {0: 3, 1: 4, 2: 5, 3: 7}
-    for bit, x in CENTRE_LINES.items():
-        half.vline("metal3", x, mim_bottom(tops[bit]) + TAB_Y, low, LINE_W)
-    spare_ring = mim_bottom(-1) + UNIT / 2
-    half.vline("metal3", SPARE_LINE, mim_bottom(4) + TAB_Y, spare_ring, LINE_W)
-    half.via3_4(SPARE_LINE, spare_ring)
+    for bit, x in TRIM_CENTRE_LINES.items():
+        half.vline("metal3", x, trim_mim_bottom(tops[bit]) + TRIM_TAB_Y, low, TRIM_LINE_W)
+    spare_ring = trim_mim_bottom(-1) + TRIM_UNIT / 2
+    half.vline("metal3", TRIM_SPARE_LINE, trim_mim_bottom(4) + TRIM_TAB_Y, spare_ring, TRIM_LINE_W)
+    half.via3_4(TRIM_SPARE_LINE, spare_ring)
 
-    # fan-out to the switch slices, planar: left movers jog in order from the left, right movers from the right
-    sources = {5: channel(1), 4: channel(3), **CENTRE_LINES}
-    targets = {bit: slice_x(place) + BOT_X for place, bit in enumerate(SLICE_BITS)}
+    # fan-out without crossings: left movers jog from the leftmost down, right movers from the rightmost down
+    sources = {5: trim_channel(1), 4: trim_channel(3), **TRIM_CENTRE_LINES}
+    targets = {bit: trim_slice_x(place) + TRIM_BOT_X for place, bit in enumerate(TRIM_SLICE_BITS)}
     left_movers = sorted((bit for bit in sources if targets[bit] < sources[bit]), key=lambda bit: sources[bit])
     right_movers = sorted((bit for bit in sources if targets[bit] >= sources[bit]), key=lambda bit: -sources[bit])
     for movers in (left_movers, right_movers):
         for level, bit in enumerate(movers):
-            y = FANOUT[level]
-            half.vline("metal3", sources[bit], low, y, LINE_W)
-            half.hline("metal3", y, sources[bit], targets[bit], LINE_W)
-            half.vline("metal3", targets[bit], y, a_track("bot"), LINE_W)
+            y = TRIM_FANOUT[level]
+            half.vline("metal3", sources[bit], low, y, TRIM_LINE_W)
+            half.hline("metal3", y, sources[bit], targets[bit], TRIM_LINE_W)
+            half.vline("metal3", targets[bit], y, trim_a_track("bot"), TRIM_LINE_W)
 
 
-def draw_device(half, pcell, width, length, column_x, top=None, bottom=None):
-    """A one-finger HV device with its gate centred on column_x + 0.565; returns the x of source, drain, gate."""
+def trim_device(half, pcell, width, length, column_x, top=None, bottom=None):
+    """One-finger HV device, gate at column_x + 0.565: source x, drain x, gate x, gate pad y, active bottom, width."""
     origin = column_x + 0.565 - (0.34 + length / 2)
     y = top - width if top is not None else bottom
     half.place(pcell, {"w": f"{width:g}u", "l": f"{length:g}u", "ng": 1}, origin, y)
@@ -329,115 +329,114 @@ def draw_device(half, pcell, width, length, column_x, top=None, bottom=None):
     return source_x, drain_x, gate_x, pad, y, width
 
 
-def n_stub(half, x, device, track_y):
+def trim_n_stub(half, x, device, track_y):
     half.box("metal1", x - 0.145, device[4], x + 0.145, track_y + 0.145)
     half.via1(x, track_y)
 
 
-def p_stub(half, x, device, track_y):
+def trim_p_stub(half, x, device, track_y):
     half.box("metal1", x - 0.145, track_y - 0.145, x + 0.145, device[4] + device[5])
     half.via1(x, track_y)
 
 
-def draw_slice(half, place):
-    bit = SLICE_BITS[place]
-    x0 = slice_x(place)
+def trim_slice(half, place):
+    bit = TRIM_SLICE_BITS[place]
+    x0 = trim_slice_x(place)
     width = 0.3 * 2 ** bit
     column = [x0 + 3 * index for index in range(5)]
 
-    # nmos row: tops aligned under zone A
-    sg = draw_device(half, "nmosHV", width, 0.45, column[0], top=N_TOP)
-    tgn = draw_device(half, "nmosHV", width, 0.45, column[1], top=N_TOP)
-    nand_a = draw_device(half, "nmosHV", 1, 0.45, column[2], top=N_TOP)
-    nand_b = draw_device(half, "nmosHV", 1, 0.45, column[3], top=N_TOP)
-    inv_n = draw_device(half, "nmosHV", 0.5, 0.45, column[4], top=N_TOP)
+    # nmos row, tops aligned under zone A
+    sg = trim_device(half, "nmosHV", width, 0.45, column[0], top=TRIM_N_TOP)
+    tgn = trim_device(half, "nmosHV", width, 0.45, column[1], top=TRIM_N_TOP)
+    nand_a = trim_device(half, "nmosHV", 1, 0.45, column[2], top=TRIM_N_TOP)
+    nand_b = trim_device(half, "nmosHV", 1, 0.45, column[3], top=TRIM_N_TOP)
+    inv_n = trim_device(half, "nmosHV", 0.5, 0.45, column[4], top=TRIM_N_TOP)
 
-    # pmos row: bottoms aligned over zone C
-    tgp = draw_device(half, "pmosHV", width, 0.4, column[0], bottom=P_BOTTOM)
-    nand_pa = draw_device(half, "pmosHV", 1, 0.45, column[2], bottom=P_BOTTOM)
-    nand_pb = draw_device(half, "pmosHV", 1, 0.45, column[3], bottom=P_BOTTOM)
-    inv_p = draw_device(half, "pmosHV", 1, 0.45, column[4], bottom=P_BOTTOM)
+    # pmos row, bottoms aligned over zone C
+    tgp = trim_device(half, "pmosHV", width, 0.4, column[0], bottom=TRIM_P_BOTTOM)
+    nand_pa = trim_device(half, "pmosHV", 1, 0.45, column[2], bottom=TRIM_P_BOTTOM)
+    nand_pb = trim_device(half, "pmosHV", 1, 0.45, column[3], bottom=TRIM_P_BOTTOM)
+    inv_p = trim_device(half, "pmosHV", 1, 0.45, column[4], bottom=TRIM_P_BOTTOM)
 
     # zone A
-    n_stub(half, sg[0], sg, a_track("vss"))
-    n_stub(half, sg[1], sg, a_track("bot"))
-    n_stub(half, tgn[0], tgn, a_track("bot"))
-    n_stub(half, tgn[1], tgn, a_track("dp"))
-    n_stub(half, nand_a[0], nand_a, a_track("x"))
-    n_stub(half, nand_a[1], nand_a, a_track("enb"))
-    n_stub(half, nand_b[0], nand_b, a_track("vss"))
-    n_stub(half, nand_b[1], nand_b, a_track("x"))
-    n_stub(half, inv_n[0], inv_n, a_track("vss"))
-    n_stub(half, inv_n[1], inv_n, a_track("en"))
-    half.hline("metal2", a_track("bot"), sg[1], tgn[0], 0.3)
-    half.hline("metal2", a_track("x"), nand_a[0], nand_b[1], 0.3)
-    half.hline("metal2", a_track("enb"), x0 + ENB_X, nand_a[1], 0.3)
-    half.hline("metal2", a_track("en"), inv_n[1], x0 + EN_X, 0.3)
+    trim_n_stub(half, sg[0], sg, trim_a_track("vss"))
+    trim_n_stub(half, sg[1], sg, trim_a_track("bot"))
+    trim_n_stub(half, tgn[0], tgn, trim_a_track("bot"))
+    trim_n_stub(half, tgn[1], tgn, trim_a_track("dp"))
+    trim_n_stub(half, nand_a[0], nand_a, trim_a_track("x"))
+    trim_n_stub(half, nand_a[1], nand_a, trim_a_track("enb"))
+    trim_n_stub(half, nand_b[0], nand_b, trim_a_track("vss"))
+    trim_n_stub(half, nand_b[1], nand_b, trim_a_track("x"))
+    trim_n_stub(half, inv_n[0], inv_n, trim_a_track("vss"))
+    trim_n_stub(half, inv_n[1], inv_n, trim_a_track("en"))
+    half.hline("metal2", trim_a_track("bot"), sg[1], tgn[0], 0.3)
+    half.hline("metal2", trim_a_track("x"), nand_a[0], nand_b[1], 0.3)
+    half.hline("metal2", trim_a_track("enb"), x0 + TRIM_ENB_X, nand_a[1], 0.3)
+    half.hline("metal2", trim_a_track("en"), inv_n[1], x0 + TRIM_EN_X, 0.3)
 
     # zone C
-    p_stub(half, tgp[0], tgp, c_track("bot"))
-    p_stub(half, tgp[1], tgp, c_track("dp"))
-    p_stub(half, nand_pa[0], nand_pa, c_track("vdd"))
-    p_stub(half, nand_pa[1], nand_pa, c_track("enb"))
-    p_stub(half, nand_pb[0], nand_pb, c_track("vdd"))
-    p_stub(half, nand_pb[1], nand_pb, c_track("enb"))
-    p_stub(half, inv_p[0], inv_p, c_track("vdd"))
-    p_stub(half, inv_p[1], inv_p, c_track("en"))
-    half.hline("metal2", c_track("bot"), tgp[0], x0 + BOT_X, 0.3)
-    half.hline("metal2", c_track("enb"), x0 + ENB_X, nand_pb[1], 0.3)
-    half.hline("metal2", c_track("en"), inv_p[1], x0 + EN_X, 0.3)
+    trim_p_stub(half, tgp[0], tgp, trim_c_track("bot"))
+    trim_p_stub(half, tgp[1], tgp, trim_c_track("dp"))
+    trim_p_stub(half, nand_pa[0], nand_pa, trim_c_track("vdd"))
+    trim_p_stub(half, nand_pa[1], nand_pa, trim_c_track("enb"))
+    trim_p_stub(half, nand_pb[0], nand_pb, trim_c_track("vdd"))
+    trim_p_stub(half, nand_pb[1], nand_pb, trim_c_track("enb"))
+    trim_p_stub(half, inv_p[0], inv_p, trim_c_track("vdd"))
+    trim_p_stub(half, inv_p[1], inv_p, trim_c_track("en"))
+    half.hline("metal2", trim_c_track("bot"), tgp[0], x0 + TRIM_BOT_X, 0.3)
+    half.hline("metal2", trim_c_track("enb"), x0 + TRIM_ENB_X, nand_pb[1], 0.3)
+    half.hline("metal2", trim_c_track("en"), inv_p[1], x0 + TRIM_EN_X, 0.3)
 
     # verticals from zone A to zone C
-    half.vline("metal3", x0 + BOT_X, a_track("bot"), c_track("bot"), 0.3)
-    half.via2(x0 + BOT_X, a_track("bot"))
-    half.via2(x0 + BOT_X, c_track("bot"))
-    for x, top, bottom, level in ((x0 + ENB_X, a_track("enb"), c_track("enb"), B_ENB),
-                                  (x0 + EN_X, a_track("en"), c_track("en"), B_EN)):
+    half.vline("metal3", x0 + TRIM_BOT_X, trim_a_track("bot"), trim_c_track("bot"), 0.3)
+    half.via2(x0 + TRIM_BOT_X, trim_a_track("bot"))
+    half.via2(x0 + TRIM_BOT_X, trim_c_track("bot"))
+    for x, top, bottom, level in ((x0 + TRIM_ENB_X, trim_a_track("enb"), trim_c_track("enb"), TRIM_B_ENB),
+                                  (x0 + TRIM_EN_X, trim_a_track("en"), trim_c_track("en"), TRIM_B_EN)):
         half.vline("metal3", x, top, bottom, 0.3)
-        for y in (top, bottom, b_track(level)):
+        for y in (top, bottom, trim_b_track(level)):
             half.via2(x, y)
 
     # gates into zone B
-    for n_device, p_device, level in ((sg, tgp, B_EN), (nand_a, nand_pa, bit), (nand_b, nand_pb, B_SIGN), (inv_n, inv_p, B_ENB)):
+    for n_device, p_device, level in ((sg, tgp, TRIM_B_EN), (nand_a, nand_pa, bit), (nand_b, nand_pb, TRIM_B_SIGN), (inv_n, inv_p, TRIM_B_ENB)):
         half.vline("metal3", n_device[2], n_device[3], p_device[3], 0.3)
-        half.via2(n_device[2], b_track(level))
-    half.vline("metal3", tgn[2], tgn[3], b_track(B_ENB), 0.3)
-    half.via2(tgn[2], b_track(B_ENB))
-    half.hline("metal2", b_track(B_EN), sg[2], x0 + EN_X, 0.3)
-    half.hline("metal2", b_track(B_ENB), tgn[2], inv_n[2], 0.3)
+        half.via2(n_device[2], trim_b_track(level))
+    half.vline("metal3", tgn[2], tgn[3], trim_b_track(TRIM_B_ENB), 0.3)
+    half.via2(tgn[2], trim_b_track(TRIM_B_ENB))
+    half.hline("metal2", trim_b_track(TRIM_B_EN), sg[2], x0 + TRIM_EN_X, 0.3)
+    half.hline("metal2", trim_b_track(TRIM_B_ENB), tgn[2], inv_n[2], 0.3)
     return nand_a[2], nand_b[2]
 
 
-def draw_switches(half):
-    gates = [draw_slice(half, place) for place in range(6)]
-    first, last = slice_x(0) - 0.3, slice_x(5) + 14.1
+def trim_switches(half):
+    gates = [trim_slice(half, place) for place in range(6)]
+    last = trim_slice_x(5) + 14.1
 
     # trim inputs and sign, joined to the other half at the centre line
-    for place, (t_gate, sign_gate) in enumerate(gates):
-        half.hline("metal2", b_track(SLICE_BITS[place]), t_gate, 0, 0.3)
-    half.hline("metal2", b_track(B_SIGN), gates[0][1], -3.5, 0.3)
+    for place, (t_gate, _) in enumerate(gates):
+        half.hline("metal2", trim_b_track(TRIM_SLICE_BITS[place]), t_gate, 0, 0.3)
+    half.hline("metal2", trim_b_track(TRIM_B_SIGN), gates[0][1], -3.5, 0.3)
 
     # node and supply rails
-    bus, link = channel(0), channel(0) + 6
-    half.hline("metal2", a_track("dp"), bus, last, 0.3)
-    half.hline("metal2", c_track("dp"), link, last, 0.3)
-    half.vline("metal3", link, a_track("dp"), c_track("dp"), 0.3)
-    half.via2(link, a_track("dp"))
-    half.via2(link, c_track("dp"))
+    bus, link = trim_channel(0), trim_channel(0) + 6
+    half.hline("metal2", trim_a_track("dp"), bus, last, 0.3)
+    half.hline("metal2", trim_c_track("dp"), link, last, 0.3)
+    half.vline("metal3", link, trim_a_track("dp"), trim_c_track("dp"), 0.3)
+    half.via2(link, trim_a_track("dp"))
+    half.via2(link, trim_c_track("dp"))
     tie = -178.0
-    half.hline("metal2", a_track("vss"), tie, 0, 0.3)
-    half.hline("metal2", c_track("vdd"), tie, 0, 0.3)
-    half.box("metal1", tie - 0.145, a_track("vss"), tie + 0.145, NRING_TOP - 0.25)
-    half.via1(tie, a_track("vss"))
-    half.box("metal1", tie - 0.145, PRING_BOTTOM + 0.25, tie + 0.145, c_track("vdd"))
-    half.via1(tie, c_track("vdd"))
-    return first
+    half.hline("metal2", trim_a_track("vss"), tie, 0, 0.3)
+    half.hline("metal2", trim_c_track("vdd"), tie, 0, 0.3)
+    half.box("metal1", tie - 0.145, trim_a_track("vss"), tie + 0.145, TRIM_NRING_TOP - 0.25)
+    half.via1(tie, trim_a_track("vss"))
+    half.box("metal1", tie - 0.145, TRIM_PRING_BOTTOM + 0.25, tie + 0.145, trim_c_track("vdd"))
+    half.via1(tie, trim_c_track("vdd"))
 
 
-def draw_ring(canvas, bottom, top, tap):
+def trim_tap_ring(canvas, bottom, top, tap):
     """A tap ring of 0.5 um Activ with contacts every 1 um, over the whole width."""
-    sides = [(-RING_X, top - 0.5, RING_X, top), (-RING_X, bottom, RING_X, bottom + 0.5),
-             (-RING_X, bottom, -RING_X + 0.5, top), (RING_X - 0.5, bottom, RING_X, top)]
+    sides = [(-TRIM_RING_X, top - 0.5, TRIM_RING_X, top), (-TRIM_RING_X, bottom, TRIM_RING_X, bottom + 0.5),
+             (-TRIM_RING_X, bottom, -TRIM_RING_X + 0.5, top), (TRIM_RING_X - 0.5, bottom, TRIM_RING_X, top)]
     for left, low, right, high in sides:
         canvas.box("activ", left, low, right, high)
         canvas.box("metal1", left, low, right, high)
@@ -451,63 +450,62 @@ def draw_ring(canvas, bottom, top, tap):
             canvas.box("cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
 
 
-def draw_middle(canvas):
-    """Sign buffer: T6 to t6b (DP half) and t6b to t6d (DN half)."""
-    half = Side(canvas, 1)
-    isn = draw_device(half, "nmosHV", 0.5, 0.45, -6.0, top=N_TOP)
-    ibn = draw_device(half, "nmosHV", 0.5, 0.45, 3.0, top=N_TOP)
-    isp = draw_device(half, "pmosHV", 1, 0.45, -6.0, bottom=P_BOTTOM)
-    ibp = draw_device(half, "pmosHV", 1, 0.45, 3.0, bottom=P_BOTTOM)
+def trim_sign_buffer(canvas):
+    """Sign buffer, T6 to t6b for the DP half and t6b to t6d for the DN half."""
+    half = TrimHalf(canvas, 1)
+    isn = trim_device(half, "nmosHV", 0.5, 0.45, -6.0, top=TRIM_N_TOP)
+    ibn = trim_device(half, "nmosHV", 0.5, 0.45, 3.0, top=TRIM_N_TOP)
+    isp = trim_device(half, "pmosHV", 1, 0.45, -6.0, bottom=TRIM_P_BOTTOM)
+    ibp = trim_device(half, "pmosHV", 1, 0.45, 3.0, bottom=TRIM_P_BOTTOM)
     t6b_x, t6d_x = -3.5, 5.5
 
-    n_stub(half, isn[0], isn, a_track("vss"))
-    n_stub(half, isn[1], isn, a_track("x"))
-    n_stub(half, ibn[0], ibn, a_track("vss"))
-    n_stub(half, ibn[1], ibn, a_track("en"))
-    half.hline("metal2", a_track("x"), isn[1], t6b_x, 0.3)
-    half.hline("metal2", a_track("en"), ibn[1], t6d_x, 0.3)
-    p_stub(half, isp[0], isp, c_track("vdd"))
-    p_stub(half, isp[1], isp, c_track("enb"))
-    p_stub(half, ibp[0], ibp, c_track("vdd"))
-    p_stub(half, ibp[1], ibp, c_track("en"))
-    half.hline("metal2", c_track("enb"), isp[1], t6b_x, 0.3)
-    half.hline("metal2", c_track("en"), ibp[1], t6d_x, 0.3)
+    trim_n_stub(half, isn[0], isn, trim_a_track("vss"))
+    trim_n_stub(half, isn[1], isn, trim_a_track("x"))
+    trim_n_stub(half, ibn[0], ibn, trim_a_track("vss"))
+    trim_n_stub(half, ibn[1], ibn, trim_a_track("en"))
+    half.hline("metal2", trim_a_track("x"), isn[1], t6b_x, 0.3)
+    half.hline("metal2", trim_a_track("en"), ibn[1], t6d_x, 0.3)
+    trim_p_stub(half, isp[0], isp, trim_c_track("vdd"))
+    trim_p_stub(half, isp[1], isp, trim_c_track("enb"))
+    trim_p_stub(half, ibp[0], ibp, trim_c_track("vdd"))
+    trim_p_stub(half, ibp[1], ibp, trim_c_track("en"))
+    half.hline("metal2", trim_c_track("enb"), isp[1], t6b_x, 0.3)
+    half.hline("metal2", trim_c_track("en"), ibp[1], t6d_x, 0.3)
 
-    for x, top, bottom, levels in ((t6b_x, a_track("x"), c_track("enb"), (B_SIGN, B_MIDDLE)),
-                                   (t6d_x, a_track("en"), c_track("en"), (B_SIGN,))):
+    for x, top, bottom, levels in ((t6b_x, trim_a_track("x"), trim_c_track("enb"), (TRIM_B_SIGN, TRIM_B_MIDDLE)),
+                                   (t6d_x, trim_a_track("en"), trim_c_track("en"), (TRIM_B_SIGN,))):
         half.vline("metal3", x, top, bottom, 0.3)
-        for y in (top, bottom) + tuple(b_track(level) for level in levels):
+        for y in (top, bottom) + tuple(trim_b_track(level) for level in levels):
             half.via2(x, y)
     for n_device, p_device in ((isn, isp), (ibn, ibp)):
         half.vline("metal3", n_device[2], n_device[3], p_device[3], 0.3)
-        half.via2(n_device[2], b_track(B_MIDDLE))
-    half.hline("metal2", b_track(B_MIDDLE), -9.0, isn[2], 0.3)
-    half.hline("metal2", b_track(B_MIDDLE), t6b_x, ibn[2], 0.3)
-    return -9.0
+        half.via2(n_device[2], trim_b_track(TRIM_B_MIDDLE))
+    half.hline("metal2", trim_b_track(TRIM_B_MIDDLE), TRIM_T6_X, isn[2], 0.3)
+    half.hline("metal2", trim_b_track(TRIM_B_MIDDLE), t6b_x, ibn[2], 0.3)
 
 
 def draw_gd_trim():
     canvas = Canvas("gd_trim")
     for side in (1, -1):
-        half = Side(canvas, side)
-        draw_array(half)
-        draw_switches(half)
-    t6_x = draw_middle(canvas)
+        half = TrimHalf(canvas, side)
+        trim_array(half)
+        trim_switches(half)
+    trim_sign_buffer(canvas)
 
     # wells, taps and thick oxide over the whole switch area
-    draw_ring(canvas, NRING_BOTTOM, NRING_TOP, "p")
-    draw_ring(canvas, PRING_BOTTOM, PRING_TOP, "n")
-    canvas.box("nwell", -RING_X - 0.62, PRING_BOTTOM - 0.62, RING_X + 0.62, PRING_TOP + 0.62)
-    canvas.box("thickox", -RING_X - 1.5, PRING_BOTTOM - 1.5, RING_X + 1.5, NRING_TOP + 1.0)
+    trim_tap_ring(canvas, TRIM_NRING_BOTTOM, TRIM_NRING_TOP, "p")
+    trim_tap_ring(canvas, TRIM_PRING_BOTTOM, TRIM_PRING_TOP, "n")
+    canvas.box("nwell", -TRIM_RING_X - 0.62, TRIM_PRING_BOTTOM - 0.62, TRIM_RING_X + 0.62, TRIM_PRING_TOP + 0.62)
+    canvas.box("thickox", -TRIM_RING_X - 1.5, TRIM_PRING_BOTTOM - 1.5, TRIM_RING_X + 1.5, TRIM_NRING_TOP + 1.0)
 
     # ports
-    canvas.label("topmetal1_label", "DP", channel(0), -25.0)
-    canvas.label("topmetal1_label", "DN", -channel(0), -25.0)
-    canvas.label("metal2_label", "VSS", -170.0, a_track("vss"))
-    canvas.label("metal2_label", "VDD", -170.0, c_track("vdd"))
+    canvas.label("topmetal1_label", "DP", trim_channel(0), -25.0)
+    canvas.label("topmetal1_label", "DN", -trim_channel(0), -25.0)
+    canvas.label("metal2_label", "VSS", -170.0, trim_a_track("vss"))
+    canvas.label("metal2_label", "VDD", -170.0, trim_c_track("vdd"))
     for bit in range(6):
-        canvas.label("metal2_label", f"T{bit}", 0.0, b_track(bit))
-    canvas.label("metal2_label", "T6", t6_x + 0.5, b_track(B_MIDDLE))
+        canvas.label("metal2_label", f"T{bit}", 0.0, trim_b_track(bit))
+    canvas.label("metal2_label", "T6", TRIM_T6_X, trim_b_track(TRIM_B_MIDDLE))
     return canvas
 
 
