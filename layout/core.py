@@ -341,70 +341,70 @@ def trim_p_stub(half, x, device, track_y):
 
 def trim_slice(half, place):
     bit = TRIM_SLICE_BITS[place]
-    x0 = trim_slice_x(place)
+    left = trim_slice_x(place)
     width = 0.3 * 2 ** bit
-    column = [x0 + 3 * index for index in range(5)]
+    column = [left + 3 * index for index in range(5)]
 
     # nmos row, tops aligned under zone A
-    sg = trim_device(half, "nmosHV", width, 0.45, column[0], top=TRIM_N_TOP)
-    tgn = trim_device(half, "nmosHV", width, 0.45, column[1], top=TRIM_N_TOP)
+    ground_switch = trim_device(half, "nmosHV", width, 0.45, column[0], top=TRIM_N_TOP)
+    gate_n = trim_device(half, "nmosHV", width, 0.45, column[1], top=TRIM_N_TOP)
     nand_a = trim_device(half, "nmosHV", 1, 0.45, column[2], top=TRIM_N_TOP)
     nand_b = trim_device(half, "nmosHV", 1, 0.45, column[3], top=TRIM_N_TOP)
     inv_n = trim_device(half, "nmosHV", 0.5, 0.45, column[4], top=TRIM_N_TOP)
 
     # pmos row, bottoms aligned over zone C
-    tgp = trim_device(half, "pmosHV", width, 0.4, column[0], bottom=TRIM_P_BOTTOM)
+    gate_p = trim_device(half, "pmosHV", width, 0.4, column[0], bottom=TRIM_P_BOTTOM)
     nand_pa = trim_device(half, "pmosHV", 1, 0.45, column[2], bottom=TRIM_P_BOTTOM)
     nand_pb = trim_device(half, "pmosHV", 1, 0.45, column[3], bottom=TRIM_P_BOTTOM)
     inv_p = trim_device(half, "pmosHV", 1, 0.45, column[4], bottom=TRIM_P_BOTTOM)
 
     # zone A
-    trim_n_stub(half, sg[0], sg, trim_a_track("vss"))
-    trim_n_stub(half, sg[1], sg, trim_a_track("bot"))
-    trim_n_stub(half, tgn[0], tgn, trim_a_track("bot"))
-    trim_n_stub(half, tgn[1], tgn, trim_a_track("dp"))
+    trim_n_stub(half, ground_switch[0], ground_switch, trim_a_track("vss"))
+    trim_n_stub(half, ground_switch[1], ground_switch, trim_a_track("bot"))
+    trim_n_stub(half, gate_n[0], gate_n, trim_a_track("bot"))
+    trim_n_stub(half, gate_n[1], gate_n, trim_a_track("dp"))
     trim_n_stub(half, nand_a[0], nand_a, trim_a_track("x"))
     trim_n_stub(half, nand_a[1], nand_a, trim_a_track("enb"))
     trim_n_stub(half, nand_b[0], nand_b, trim_a_track("vss"))
     trim_n_stub(half, nand_b[1], nand_b, trim_a_track("x"))
     trim_n_stub(half, inv_n[0], inv_n, trim_a_track("vss"))
     trim_n_stub(half, inv_n[1], inv_n, trim_a_track("en"))
-    half.hline("metal2", trim_a_track("bot"), sg[1], tgn[0], 0.3)
+    half.hline("metal2", trim_a_track("bot"), ground_switch[1], gate_n[0], 0.3)
     half.hline("metal2", trim_a_track("x"), nand_a[0], nand_b[1], 0.3)
-    half.hline("metal2", trim_a_track("enb"), x0 + TRIM_ENB_X, nand_a[1], 0.3)
-    half.hline("metal2", trim_a_track("en"), inv_n[1], x0 + TRIM_EN_X, 0.3)
+    half.hline("metal2", trim_a_track("enb"), left + TRIM_ENB_X, nand_a[1], 0.3)
+    half.hline("metal2", trim_a_track("en"), inv_n[1], left + TRIM_EN_X, 0.3)
 
     # zone C
-    trim_p_stub(half, tgp[0], tgp, trim_c_track("bot"))
-    trim_p_stub(half, tgp[1], tgp, trim_c_track("dp"))
+    trim_p_stub(half, gate_p[0], gate_p, trim_c_track("bot"))
+    trim_p_stub(half, gate_p[1], gate_p, trim_c_track("dp"))
     trim_p_stub(half, nand_pa[0], nand_pa, trim_c_track("vdd"))
     trim_p_stub(half, nand_pa[1], nand_pa, trim_c_track("enb"))
     trim_p_stub(half, nand_pb[0], nand_pb, trim_c_track("vdd"))
     trim_p_stub(half, nand_pb[1], nand_pb, trim_c_track("enb"))
     trim_p_stub(half, inv_p[0], inv_p, trim_c_track("vdd"))
     trim_p_stub(half, inv_p[1], inv_p, trim_c_track("en"))
-    half.hline("metal2", trim_c_track("bot"), tgp[0], x0 + TRIM_BOT_X, 0.3)
-    half.hline("metal2", trim_c_track("enb"), x0 + TRIM_ENB_X, nand_pb[1], 0.3)
-    half.hline("metal2", trim_c_track("en"), inv_p[1], x0 + TRIM_EN_X, 0.3)
+    half.hline("metal2", trim_c_track("bot"), gate_p[0], left + TRIM_BOT_X, 0.3)
+    half.hline("metal2", trim_c_track("enb"), left + TRIM_ENB_X, nand_pb[1], 0.3)
+    half.hline("metal2", trim_c_track("en"), inv_p[1], left + TRIM_EN_X, 0.3)
 
     # verticals from zone A to zone C
-    half.vline("metal3", x0 + TRIM_BOT_X, trim_a_track("bot"), trim_c_track("bot"), 0.3)
-    half.via2(x0 + TRIM_BOT_X, trim_a_track("bot"))
-    half.via2(x0 + TRIM_BOT_X, trim_c_track("bot"))
-    for x, top, bottom, level in ((x0 + TRIM_ENB_X, trim_a_track("enb"), trim_c_track("enb"), TRIM_B_ENB),
-                                  (x0 + TRIM_EN_X, trim_a_track("en"), trim_c_track("en"), TRIM_B_EN)):
+    half.vline("metal3", left + TRIM_BOT_X, trim_a_track("bot"), trim_c_track("bot"), 0.3)
+    half.via2(left + TRIM_BOT_X, trim_a_track("bot"))
+    half.via2(left + TRIM_BOT_X, trim_c_track("bot"))
+    for x, top, bottom, level in ((left + TRIM_ENB_X, trim_a_track("enb"), trim_c_track("enb"), TRIM_B_ENB),
+                                  (left + TRIM_EN_X, trim_a_track("en"), trim_c_track("en"), TRIM_B_EN)):
         half.vline("metal3", x, top, bottom, 0.3)
         for y in (top, bottom, trim_b_track(level)):
             half.via2(x, y)
 
     # gates into zone B
-    for n_device, p_device, level in ((sg, tgp, TRIM_B_EN), (nand_a, nand_pa, bit), (nand_b, nand_pb, TRIM_B_SIGN), (inv_n, inv_p, TRIM_B_ENB)):
+    for n_device, p_device, level in ((ground_switch, gate_p, TRIM_B_EN), (nand_a, nand_pa, bit), (nand_b, nand_pb, TRIM_B_SIGN), (inv_n, inv_p, TRIM_B_ENB)):
         half.vline("metal3", n_device[2], n_device[3], p_device[3], 0.3)
         half.via2(n_device[2], trim_b_track(level))
-    half.vline("metal3", tgn[2], tgn[3], trim_b_track(TRIM_B_ENB), 0.3)
-    half.via2(tgn[2], trim_b_track(TRIM_B_ENB))
-    half.hline("metal2", trim_b_track(TRIM_B_EN), sg[2], x0 + TRIM_EN_X, 0.3)
-    half.hline("metal2", trim_b_track(TRIM_B_ENB), tgn[2], inv_n[2], 0.3)
+    half.vline("metal3", gate_n[2], gate_n[3], trim_b_track(TRIM_B_ENB), 0.3)
+    half.via2(gate_n[2], trim_b_track(TRIM_B_ENB))
+    half.hline("metal2", trim_b_track(TRIM_B_EN), ground_switch[2], left + TRIM_EN_X, 0.3)
+    half.hline("metal2", trim_b_track(TRIM_B_ENB), gate_n[2], inv_n[2], 0.3)
     return nand_a[2], nand_b[2]
 
 
@@ -453,35 +453,35 @@ def trim_tap_ring(canvas, bottom, top, tap):
 def trim_sign_buffer(canvas):
     """Sign buffer, T6 to t6b for the DP half and t6b to t6d for the DN half."""
     half = TrimHalf(canvas, 1)
-    isn = trim_device(half, "nmosHV", 0.5, 0.45, -6.0, top=TRIM_N_TOP)
-    ibn = trim_device(half, "nmosHV", 0.5, 0.45, 3.0, top=TRIM_N_TOP)
-    isp = trim_device(half, "pmosHV", 1, 0.45, -6.0, bottom=TRIM_P_BOTTOM)
-    ibp = trim_device(half, "pmosHV", 1, 0.45, 3.0, bottom=TRIM_P_BOTTOM)
+    sign_n = trim_device(half, "nmosHV", 0.5, 0.45, -6.0, top=TRIM_N_TOP)
+    buffer_n = trim_device(half, "nmosHV", 0.5, 0.45, 3.0, top=TRIM_N_TOP)
+    sign_p = trim_device(half, "pmosHV", 1, 0.45, -6.0, bottom=TRIM_P_BOTTOM)
+    buffer_p = trim_device(half, "pmosHV", 1, 0.45, 3.0, bottom=TRIM_P_BOTTOM)
     t6b_x, t6d_x = -3.5, 5.5
 
-    trim_n_stub(half, isn[0], isn, trim_a_track("vss"))
-    trim_n_stub(half, isn[1], isn, trim_a_track("x"))
-    trim_n_stub(half, ibn[0], ibn, trim_a_track("vss"))
-    trim_n_stub(half, ibn[1], ibn, trim_a_track("en"))
-    half.hline("metal2", trim_a_track("x"), isn[1], t6b_x, 0.3)
-    half.hline("metal2", trim_a_track("en"), ibn[1], t6d_x, 0.3)
-    trim_p_stub(half, isp[0], isp, trim_c_track("vdd"))
-    trim_p_stub(half, isp[1], isp, trim_c_track("enb"))
-    trim_p_stub(half, ibp[0], ibp, trim_c_track("vdd"))
-    trim_p_stub(half, ibp[1], ibp, trim_c_track("en"))
-    half.hline("metal2", trim_c_track("enb"), isp[1], t6b_x, 0.3)
-    half.hline("metal2", trim_c_track("en"), ibp[1], t6d_x, 0.3)
+    trim_n_stub(half, sign_n[0], sign_n, trim_a_track("vss"))
+    trim_n_stub(half, sign_n[1], sign_n, trim_a_track("x"))
+    trim_n_stub(half, buffer_n[0], buffer_n, trim_a_track("vss"))
+    trim_n_stub(half, buffer_n[1], buffer_n, trim_a_track("en"))
+    half.hline("metal2", trim_a_track("x"), sign_n[1], t6b_x, 0.3)
+    half.hline("metal2", trim_a_track("en"), buffer_n[1], t6d_x, 0.3)
+    trim_p_stub(half, sign_p[0], sign_p, trim_c_track("vdd"))
+    trim_p_stub(half, sign_p[1], sign_p, trim_c_track("enb"))
+    trim_p_stub(half, buffer_p[0], buffer_p, trim_c_track("vdd"))
+    trim_p_stub(half, buffer_p[1], buffer_p, trim_c_track("en"))
+    half.hline("metal2", trim_c_track("enb"), sign_p[1], t6b_x, 0.3)
+    half.hline("metal2", trim_c_track("en"), buffer_p[1], t6d_x, 0.3)
 
     for x, top, bottom, levels in ((t6b_x, trim_a_track("x"), trim_c_track("enb"), (TRIM_B_SIGN, TRIM_B_MIDDLE)),
                                    (t6d_x, trim_a_track("en"), trim_c_track("en"), (TRIM_B_SIGN,))):
         half.vline("metal3", x, top, bottom, 0.3)
         for y in (top, bottom) + tuple(trim_b_track(level) for level in levels):
             half.via2(x, y)
-    for n_device, p_device in ((isn, isp), (ibn, ibp)):
+    for n_device, p_device in ((sign_n, sign_p), (buffer_n, buffer_p)):
         half.vline("metal3", n_device[2], n_device[3], p_device[3], 0.3)
         half.via2(n_device[2], trim_b_track(TRIM_B_MIDDLE))
-    half.hline("metal2", trim_b_track(TRIM_B_MIDDLE), TRIM_T6_X, isn[2], 0.3)
-    half.hline("metal2", trim_b_track(TRIM_B_MIDDLE), t6b_x, ibn[2], 0.3)
+    half.hline("metal2", trim_b_track(TRIM_B_MIDDLE), TRIM_T6_X, sign_n[2], 0.3)
+    half.hline("metal2", trim_b_track(TRIM_B_MIDDLE), t6b_x, buffer_n[2], 0.3)
 
 
 def draw_gd_trim():
