@@ -189,7 +189,7 @@ The buffer's input headroom is the printed figure buf_ac.headroom_mv: the smalle
 and the input pair's V_SD − V_DSsat in a follower with its input at 1.93 V. It is 472.12 mV at
 ss_bcs_cold, which is the 472 mV of headroom found for ss MOS with bcs passives, and it is the
 least of every place run. bcs rppd raises the bias current there to 5.44 µA (4.08 µA at ss_cold),
-so the pair needs 697 mV of V_SG. The headroom that the Budgets section of the architecture
+so the pair needs 697 mV of V_SG. The headroom that the Budgets section of Gabdiv architecture
 allows for (V_SG ≤ 1.0 V with a tail V_SD of at least 0.3 V, 70 mV left) is not printed as a
 figure of its own. It follows from vsd_tail_mv − 300 mV, because vsg_pair_mv + vsd_tail_mv is
 VDD − 1.93 V, and is 373 mV at ss_bcs_cold.

@@ -1,0 +1,54 @@
+# Mismatch sweep
+
+## Design
+
+The mismatch rows of the specification (tracking_mc and zero_trim_mc) draw five fixed-seed
+samples at tt in CI. `make mismatch` runs the track and trim benches over thirty samples at tt,
+outside CI, to show the spread behind those five. Each sample is one draw of the kit's mismatch
+sections (mos_tt_mismatch, res_typ_mismatch, cap_typ_mismatch) with the ngspice seed equal to the
+sample number, 1 to 30, so a rerun draws the same circuits.
+
+The figures are the schematic's (transistor netlists with estimated wire loads), with the cells
+and benches of commit 992df65, run on 22 December 2026. The two benches ran with
+
+    signoff sim signoff/gabdiv.toml track --corner tt --samples 30 -j 3 --out build/signoff/mismatch_track
+    signoff sim signoff/gabdiv.toml trim --corner tt --samples 30 -j 3 --out build/signoff/mismatch_trim
+    python3 -m gabdiv.mismatch build/signoff/mismatch_track build/signoff/mismatch_trim
+
+which are the steps of `make mismatch`. The two sims ran side by side on eight shared cores and
+took 29 min 44 s (track) and 51 min 32 s (trim). Each also ran tt without mismatch, which is the
+nominal column below. `gabdiv.mismatch` reads every figure and the seed from each sample's run
+folder (`spec/BENCH/tt_sample_N/command.log` and `header.spice`) and fails when a sample, a
+figure or its seed is missing or a figure is not a finite number.
+
+## Results
+
+Standard deviations are sample standard deviations over the thirty samples. The limit is the
+tightest binding row of the figure at tt. The worst of a figure is its largest value, except for
+dv_zero_mv (largest magnitude) and step_min_mv (smallest), and the node capacitances, which have
+none.
+
+| figure | row, limit | nominal tt | worst (sample) | mean | sigma | least | greatest |
+|---|---|---|---|---|---|---|---|
+| track.err_max_mv | tracking_mc, 1.5 mV | 0.1358 | 0.209 (19) | 0.155 | 0.031 | 0.0822 | 0.209 |
+| track.abs_err_max_mv | function_typ, 10 mV | 0.305 | 3.398 (13) | 1.917 | 0.814 | 0.372 | 3.398 |
+| track.dv_zero_mv | | −0.0011 | 5.183 (10) | 0.504 | 2.60 | −4.824 | 5.183 |
+| track.cnode_cref_pf | | 0.3073 | | 0.30724 | 0.00023 | 0.3068 | 0.3076 |
+| track.cnode_dp_pf | | 5.3991 | | 5.3986 | 0.00082 | 5.3970 | 5.4003 |
+| track.cnode_dn_pf | | 5.3991 | | 5.3989 | 0.0010 | 5.3970 | 5.4021 |
+| trim.residual_max_mv | zero_trim_mc, 0.6 mV | 0.0453 | 0.380 (26) | 0.268 | 0.089 | 0.0675 | 0.380 |
+| trim.offset_before_max_mv | | 37.641 | 42.822 (10) | 39.701 | 1.61 | 37.678 | 42.822 |
+| trim.step_min_mv | | 0.7632 | 0.7629 (3) | 0.76317 | 0.00014 | 0.7629 | 0.7635 |
+| trim.step_max_mv | | 0.7962 | 0.7964 (22) | 0.79617 | 0.00010 | 0.7960 | 0.7964 |
+
+No sample fails. Every sample meets tracking_mc (1.5 mV) and also the stretch of the tracking row
+(0.5 mV), zero_trim_mc (0.6 mV) and the function_typ row (10 mV), and signoff reports both
+mismatch rows met, with the same worst samples (19 and 26) and the same ranges and deviations.
+
+Mismatch moves the single outputs far more than the difference that the rows judge. The zero
+offset dv_zero_mv spreads by 2.6 mV (sigma). The node capacitances of DP and DN differ by a few
+femtofarads at most, which is worth well under 0.1 mV, so the offset comes from the S/H and buffer
+paths, and with it the worst single-output error abs_err_max_mv reaches 3.4 mV. That offset is common to every
+sensor point, so the tracking error, which is taken against the zero point, stays within 0.21 mV,
+and the trim removes it, leaving at most 0.38 mV. The step per LSB that the procedure measures hardly moves (sigma
+0.14 µV).
