@@ -82,8 +82,14 @@ def source_copy(folder, tighten=False):
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
-    for part in ["cells", "benches", "gabdiv", "signoff"]:
+    for part in ["cells", "benches", "gabdiv", "layout", "signoff"]:
         shutil.copytree(ROOT / part, folder / part, ignore=shutil.ignore_patterns("__pycache__"))
+
+    # the drawn cells are simulated from their layouts
+    gds = ROOT / "build" / "gds"
+    if not gds.is_dir():
+        raise ConvergenceError("%s is missing; run make layout first" % gds)
+    shutil.copytree(gds, folder / "build" / "gds")
     if not tighten:
         return folder
     changed = 0
