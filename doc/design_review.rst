@@ -66,17 +66,17 @@ results table). No finding has been run on an extracted layout yet.
      - Magic extracts every trim switch finger as its own device, and the extracted channel runs several times slower.
      - degrades CI
      - Trim switch widths in proportion to the weight in few fingers, one extracted short cycle timed.
-     - open: the layout is not drawn yet.
+     - gd_trim's switches are single fingers of 0.3 um times the weight, up to 9.6 um for bit 5 (one finger of the PCells takes up to 10 um), and LVS of the drawn cell counts 112 transistors and 126 units, as the schematic does. One short cycle of the channel with both drawn cells extracted (the 150/150 pF point of the track bench at tt, run alone with ngspice on one core on 22 Dec 2026) took 24.5 s, under the 30 s aim. The CI time is in the README.
    * - DR11
      - Coupling between the bit lines of two trim bits loads the node whenever one of them is active, and breaks the steps 15 to 16 and 47 to 48.
      - blocks the trim step row
      - Bit lines of different bits 2 um apart or shielded, never stacked.
-     - open: the layout is not drawn yet. trim_step on the schematic is 0.0018, 0.0017 and 0.0020 LSB.
+     - The bit lines are Metal3 0.2 um wide, lines of different bits are at least 2.1 um apart, and Metal4 carries only via pads. trim_step on the extracted gd_trim (`signoff run signoff/gd_trim.toml`) gives 0.072, 0.065 and 0.080 LSB at tt, ss_cold and ff_hot. The worst step is from 7 to 8, not one of the steps that the coupling would break: the lines of bits 0 and 1 carry about 6 fF each more than their share of the line capacitance and bit 3 about 5 fF less, as the design notes of gd_trim tabulate from the extracted netlist.
    * - DR12
      - The closing bench closes S2 only, so the DN side of the drawn switch network is judged by nothing.
      - check cannot run
      - The closing bench closes S2 and S4 in turn and prints the pin loads.
-     - open: the layout is not drawn yet.
+     - On the extracted gd_switches (`signoff run signoff/gd_switches.toml`) the closing row, the worse of S2 and S4, gives 0.045, 0.041 and 0.023 mV at tt, ss_cold and ff_hot, and the two sides agree to 0.2 aC of charge. The pin loads at tt are 80.8 fF on CREF and 39.44 fF and 39.45 fF on DP and DN, a difference of 0.011 fF against the plan's 5 fF.
    * - SR1
      - A start-up that injects through a capacitor can leave the core at zero current on a 100 us ramp, and the settled current then looks final.
      - blocks start-up
@@ -86,4 +86,4 @@ results table). No finding has been run on an extracted layout yet.
      - A trim bit of 7 units instead of 8 passes zero_trim at the five imbalances.
      - degrades residual zero
      - The project's row trim_step bounds the worst step error over all codes of both signs and the sign change at 0.18 LSB.
-     - trim_step gives 0.0018, 0.0017 and 0.0020 LSB at tt, ss_cold and ff_hot on the schematic. The extracted run waits for the layout.
+     - trim_step gave 0.0018, 0.0017 and 0.0020 LSB at tt, ss_cold and ff_hot on the schematic with multi-finger switches, and gives 0.072, 0.065 and 0.080 LSB on the extracted gd_trim. A unit left off bit 5 by a missing bottom-plate via is the planted layout fault, and LVS of gd_trim fails on it.
