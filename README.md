@@ -95,12 +95,16 @@ the pin is clamped again at 5.4 us. The track and trim benches use a short cycle
 On a fresh machine with the IHP SG13G2 kit under PDK_ROOT, ngspice and signoff:
 
     make demo      # the channel at typical over the nine sensor points (POINTS="50,250 150,150")
-    make test      # pytest, then signoff run on every configuration in signoff/, then signoff/pending
+    make test      # the layout, pytest, signoff run on every configuration in signoff/, signoff/pending
 
-Runs outside CI, whose results are recorded in doc/:
+`make demo` simulates the schematics of every block. `make layout` draws gd_switches and gd_trim
+into build/gds/ with the kit's KLayout Python ($PYTHON_EXE, or KLAYOUT_PYTHON), and `make
+layout-png` renders them into doc/. Runs outside CI, whose results are recorded in doc/:
 
     make review-runs   # the closing and sh_step benches of the design review at every corner
     make convergence   # track, trim, settle and droop at tt at reltol 1e-4 and 1e-5
+    make mismatch      # track and trim at tt over 30 fixed-seed mismatch samples
+    make crossings     # each block's shortest bench at the crossings of the supply, temperature and process ranges
 
 signoff is the project's sign-off tool and must be installed. Only a run whose last line is
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item stands in signoff/pending.
