@@ -12,7 +12,6 @@
 
 .control
 set num_threads=1
-save outp outn
 let unset = -1e9
 
 * drift of each output from 1 us to 21 us into its hold, taken as an offset from the first
@@ -22,6 +21,15 @@ foreach setting 1 2
     alterparam cdp=250p
     alterparam cdn=50p
     reset
+  end
+
+  * reset drops the save list, so it is given again for every run
+  save outp outn xdut.holdp xdut.holdn
+  foreach side p n
+    save @n.xdut.xsh{$side}.xmn.nsg13_hv_nmos[ise] @n.xdut.xsh{$side}.xmp.nsg13_hv_pmos[ise]
+    save @r.xdut.xsh{$side}.xch.r1[i] @c.xdut.xcw_hold{$side}.c1[i]
+    save @n.xdut.xbuf{$side}.xmi1.nsg13_hv_pmos[ige]
+    save @n.xdut.xsh{$side}.xmp.nsg13_hv_pmos[igisl] @n.xdut.xsh{$side}.xmp.nsg13_hv_pmos[ijs]
   end
   tran 50n 51.3u
   let p_start = unset
@@ -46,6 +54,100 @@ foreach setting 1 2
   let n_drift = (n_b - n_a)*1e6
   set p_uv_$setting = "$&p_drift"
   set n_uv_$setting = "$&n_drift"
+
+  * hold node currents
+  * Each is the current that a device draws from the hold node, in pA, positive out of the node
+  * into the device, averaged from the start of the droop window until 0.1 us before the other
+  * phase's first edge, which couples a few uV into the held node. The PSP opvars give a PMOS's
+  * terminal current with the NMOS sign, so the PMOS figure is the negated ise. ige holds the
+  * gate's dc current only, and the gate's charge current is below 1 fA at these slopes. The
+  * PMOS figure is split into gate-induced leakage at its hold-side junction (igisl) and that
+  * junction's own diode current (ijs).
+  foreach side_number 1 2
+    if $side_number = 1
+      set side = p
+      set t_from = 6.2e-6
+      set t_to = 24.9e-6
+    else
+      set side = n
+      set t_from = 31.2e-6
+      set t_to = 49.9e-6
+    end
+    if $side_number = $setting
+      set size = 50
+    else
+      set size = 250
+    end
+    let i_mn = @n.xdut.xsh{$side}.xmn.nsg13_hv_nmos[ise]*1e12
+    let i_mp = -@n.xdut.xsh{$side}.xmp.nsg13_hv_pmos[ise]*1e12
+    let i_mp_gidl = -@n.xdut.xsh{$side}.xmp.nsg13_hv_pmos[igisl]*1e12
+    let i_mp_junction = @n.xdut.xsh{$side}.xmp.nsg13_hv_pmos[ijs]*1e12
+    let i_ch = @r.xdut.xsh{$side}.xch.r1[i]*1e12
+    let i_gate = @n.xdut.xbuf{$side}.xmi1.nsg13_hv_pmos[ige]*1e12
+    let i_wire = @c.xdut.xcw_hold{$side}.c1[i]*1e12
+    let c_hold = @c.xdut.xsh{$side}.xch.c1[capacitance]
+    if length(i_mn) < 100 or length(i_mp) < 100 or length(i_mp_gidl) < 100 or length(i_mp_junction) < 100 or length(i_ch) < 100 or length(i_gate) < 100 or length(i_wire) < 100
+      echo "error: a current of hold{$side} was not saved"
+      quit 1
+    end
+    let v_start = unset
+    meas tran v_start find xdut.hold{$side} at=$t_from
+    let v_rel = xdut.hold{$side} - v_start
+    let mn = unset
+    let mp = unset
+    let mp_gidl = unset
+    let mp_junction = unset
+    let ch = unset
+    let gate = unset
+    let wire = unset
+    let v_a = unset
+    let v_b = unset
+    meas tran mn avg i_mn from=$t_from to=$t_to
+    meas tran mp avg i_mp from=$t_from to=$t_to
+    meas tran mp_gidl avg i_mp_gidl from=$t_from to=$t_to
+    meas tran mp_junction avg i_mp_junction from=$t_from to=$t_to
+    meas tran ch avg i_ch from=$t_from to=$t_to
+    meas tran gate avg i_gate from=$t_from to=$t_to
+    meas tran wire avg i_wire from=$t_from to=$t_to
+    meas tran v_a find v_rel at=$t_from
+    meas tran v_b find v_rel at=$t_to
+    if v_start <= unset or mn <= unset or mp <= unset or mp_gidl <= unset or mp_junction <= unset or ch <= unset or gate <= unset or wire <= unset or v_a <= unset or v_b <= unset
+      echo "error: a measure of hold current found nothing"
+      quit 1
+    end
+    if c_hold < 4e-12 or c_hold > 6e-12
+      echo "error: hold capacitance read as $&c_hold"
+      quit 1
+    end
+
+    * kcl on the hold node against c_h dv/dt
+    * The tolerance of 0.01 pA plus a tenth of the largest device current covers the gmin
+    * shunts (1e-15 S on every junction, which no opvar shows) and the integration error of a
+    * drift of a few uV. A swapped sign or terminal misses it by far more.
+    let cdvdt = c_hold*(v_b - v_a)/($t_to - $t_from)*1e12
+    let residual = mn + mp + gate + wire + cdvdt
+    let terms = vector(4)
+    let terms[0] = mn
+    let terms[1] = mp
+    let terms[2] = ch
+    let terms[3] = cdvdt
+    let tolerance = 0.01 + 0.1*vecmax(abs(terms))
+    if abs(residual) > tolerance
+      echo "error: currents on hold{$side} miss c dv/dt by $&residual pA"
+      quit 1
+    end
+    let v_hold = v_start
+    echo "hold_{$side}_{$size}pf_v = $&v_hold"
+    echo "hold_{$side}_{$size}pf_mn_pa = $&mn"
+    echo "hold_{$side}_{$size}pf_mp_pa = $&mp"
+    echo "hold_{$side}_{$size}pf_mp_gidl_pa = $&mp_gidl"
+    echo "hold_{$side}_{$size}pf_mp_junction_pa = $&mp_junction"
+    echo "hold_{$side}_{$size}pf_ch_pa = $&ch"
+    echo "hold_{$side}_{$size}pf_gate_pa = $&gate"
+    echo "hold_{$side}_{$size}pf_wire_pa = $&wire"
+    echo "hold_{$side}_{$size}pf_cdvdt_pa = $&cdvdt"
+    echo "hold_{$side}_{$size}pf_residual_pa = $&residual"
+  end
 end
 
 * worst magnitude of the four, signed drifts printed beside it

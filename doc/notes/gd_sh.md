@@ -58,10 +58,54 @@ Schematic, no mismatch.
 | ff_hot | 0.2931 | 0.2967 | 0.3015 | 0.0084 | 0.970 | 4.504 | 32.4 |
 
 The common offset of about 0.2 mV to 0.3 mV comes from the bottom switch and does not depend on the
-signal. The leakage at ff_hot is largest with HOLD at 1.15 V, where the PMOS drain junction has its
-largest reverse bias. A run at ss_cold with reltol = 1e-5 moved step_spread_mv by 3 µV, a tenth of
-the margin being 26 µV. A manual run of the fast and hot crossing at 3.3 V gave a spread of
-0.016 mV and 0.44 pA.
+signal. The leakage at ff_hot is largest with HOLD at 1.15 V, where the PMOS gate is furthest above
+HOLD (see Hold leakage). A run at ss_cold with reltol = 1e-5 moved step_spread_mv by 3 µV, a tenth
+of the margin being 26 µV. A manual run of the fast and hot crossing at 3.3 V gave a spread of 0.016
+mV and 0.44 pA.
+
+## Hold leakage
+
+In hold, HOLD carries the hold-side junctions of the two track-switch devices, the top plate of C_H,
+its wire and the gate of the buffer's input device. The droop bench prints the current of each over
+its droop window for both sensor settings, which put each hold node near either end of the range,
+and checks that the currents add up to C_H dV/dt. The figures below come from the run of the droop
+bench at tt, ss_cold and ff_hot on 22 Dec 2026 (`signoff sim signoff/gabdiv.toml droop --corner
+tt,ss_cold,ff_hot -j 2`), with gd_sh, gd_buf and gd_bias from their schematics and gd_switches and
+gd_trim from their extracted layouts. They are taken on the DP side, and the DN side gives the same
+device currents to within 0.1 %. The sign is that of the bench, so a current drawn from HOLD is
+positive and a negative figure charges HOLD.
+
+| corner | HOLD (V) | PMOS (pA) | gate-induced (pA) | junction (pA) | NMOS (pA) | C_H dV/dt (pA) | residual (pA) |
+|---|---|---|---|---|---|---|---|
+| tt | 1.155 | −0.00268 | −0.00212 | −0.00056 | 0.00039 | 0.0027 | 0.0004 |
+| tt | 1.872 | −0.00041 | −0.00001 | −0.00040 | 0.00039 | −0.0039 | −0.0040 |
+| ss_cold | 1.154 | −0.00002 | 0.00000 | −0.00002 | 0.00015 | 0.00095 | 0.0011 |
+| ss_cold | 1.868 | −0.00001 | 0.00000 | −0.00001 | 0.00015 | 0.0011 | 0.0012 |
+| ff_hot | 1.156 | −0.970 | −0.910 | −0.060 | 0.0018 | 0.956 | −0.011 |
+| ff_hot | 1.876 | −0.125 | −0.079 | −0.046 | 0.0018 | 0.110 | −0.013 |
+
+The leak comes from the PMOS of the track switch. In hold its gate is at VDD and its n-well supplies
+current into HOLD through the hold-side p+ junction. At ff_hot, 94 % of it at the low end of the
+range is gate-induced drain leakage at that junction, which is the source terminal in the netlist
+and so appears as igisl of the PSP model, and the rest is the junction's reverse current. Raising
+HOLD from 1.156 V to 1.876 V lowers the gate-to-junction voltage from 2.44 V to 1.72 V and cuts the
+gate-induced part by a factor of 12, as expected of band-to-band tunnelling, while the junction part
+changes by less than a third. Conduction through the channel is nil, because the PMOS figure equals
+the sum of its two parts to the printed digits. At ff_hot the NMOS draws 2 fA of junction current
+into the substrate, and the buffer gate draws none, because the kit's sg13_hv models carry no gate
+tunnelling current. At 1.15 V and ff_hot the 0.97 pA raises HOLD by 4.24 µV in the 20 µs of the
+droop window.
+
+At tt and ss_cold the device currents are below 3 fA and no longer set the drift. C_H dV/dt then
+differs from their sum by up to 6 fA, the size of the gmin shunts (1e-15 S on every junction, not
+shown by any device current) and of the integration error on a drift of a few hundredths of a
+microvolt. The droop figures at those corners (0.025 µV and 0.003 µV) are therefore the simulator's
+and only say that the leak is below about 0.01 pA. At ff_hot the residual of about −0.012 pA is the
+same at both ends of the range and within the bench's tolerance of 0.01 pA plus a tenth of the
+largest current.
+
+The hold nodes reach their operating point without rshunt as described in the whole-channel
+simulation notes, section Operating point with floating nodes.
 
 ## Design notes
 
@@ -69,7 +113,7 @@ the margin being 26 µV. A manual run of the fast and hot crossing at 3.3 V gave
 at 1.15 V and 3.8 pA at 1.93 V, although a DC sweep of the same cell in hold drew under 0.01 pA. The
 drift was proportional to V(HOLD) and matched 2 pS, which is the simulator's gmin of 1e-12 S on two
 junctions. The bench sets gmin = 1e-15, and the drift then agreed with the DC current at every
-corner. The droop bench will see the same 2 pS unless it does the same.
+corner. The droop bench sets the same gmin.
 
 **Measure resolution.** A meas result keeps about seven significant digits, so V(HOLD) read
 directly in the first sh_step run at tt had a resolution of 1 µV and leak_pa came in steps of
