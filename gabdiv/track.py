@@ -67,10 +67,12 @@ def charge_to_capacitance(charges, vrefh, vrefl, v_zero):
 
 
 def point_deck(corner, c_dp, c_dn, trim_code=0, options=OPTIONS):
+    """One short cycle. The step is held to 10 ns: without that limit a trim point at ss_cold with
+    the drawn core extracted stopped at the sampling edge with 'timestep too small'."""
     return spice.deck_text(corner, "gabdiv channel, C_D+ %g pF, C_D- %g pF" % (c_dp, c_dn), """
 .param short=1 cdp=%gp cdn=%gp trim_code=%d
 %s
-.tran 20n 15.3u
+.tran 20n 15.3u 0 10n
 .control
 set num_threads=1
 save outp outn
