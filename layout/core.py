@@ -3,13 +3,20 @@
 Lengths are in um. PCell sizes are strings in metres, as in a schematic.
 """
 
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 
 import klayout.db as db
 
 KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
 if db.Library.library_by_name("SG13_dev") is None:
+    # the kit writes and deletes fixed file names in the temporary folder while it loads, so two
+    # layout runs side by side break each other unless each has its own folder
+    tempfile.tempdir = tempfile.mkdtemp(prefix="gabdiv_pcells_")
+    atexit.register(shutil.rmtree, tempfile.tempdir, True)
     sys.path += [KIT, os.path.join(KIT, "pycell4klayout-api/source/python")]
     import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
 

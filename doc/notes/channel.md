@@ -64,6 +64,16 @@ The check ran at tt only. At ss_cold and ff_hot zero_trim leaves a margin of abo
 a tenth is 26 µV, and the shift at tt (0.9 µV) is well inside it, but those corners have not been
 run at 1e-5.
 
+## Time step at the sampling edge
+
+With gd_switches and gd_trim simulated from their extracted layouts, the first whole `signoff
+run` (22 Dec 2026) stopped one trim point at ss_cold (154/146 pF, trim code −30) at 13.1 µs, the
+falling edge of SHB in phase N, with "timestep too small" in the pad diode of DP. The same deck ran
+through with a 10 ns limit on the time step, and also with trapezoidal integration, and it stopped
+again with gear at maxord=2. The short cycle of the track and trim benches therefore holds the
+step to 10 ns. The cycle took 24.7 s on one core with the limit against about 26 s without it, and
+the new whole run and its convergence check are below and in the README.
+
 ## Plot-local vectors
 
 Vectors made by let and meas belong to the plot of their analysis, so they were gone after the

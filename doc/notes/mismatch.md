@@ -8,18 +8,21 @@ outside CI, to show the spread behind those five. Each sample is one draw of the
 sections (mos_tt_mismatch, res_typ_mismatch, cap_typ_mismatch) with the ngspice seed equal to the
 sample number, 1 to 30, so a rerun draws the same circuits.
 
-The figures are the schematic's (transistor netlists with estimated wire loads), with the cells
-and benches of commit 992df65, run on 22 December 2026. The two benches ran with
+The sweep has been run twice on 22 December 2026, both times with
 
-    signoff sim signoff/gabdiv.toml track --corner tt --samples 30 -j 3 --out build/signoff/mismatch_track
-    signoff sim signoff/gabdiv.toml trim --corner tt --samples 30 -j 3 --out build/signoff/mismatch_trim
+    signoff sim signoff/gabdiv.toml track --corner tt --samples 30 --out build/signoff/mismatch_track
+    signoff sim signoff/gabdiv.toml trim --corner tt --samples 30 --out build/signoff/mismatch_trim
     python3 -m gabdiv.mismatch build/signoff/mismatch_track build/signoff/mismatch_trim
 
-which are the steps of `make mismatch`. The two sims ran side by side on eight shared cores and
-took 29 min 44 s (track) and 51 min 32 s (trim). Each also ran tt without mismatch, which is the
-nominal column below. `gabdiv.mismatch` reads every figure and the seed from each sample's run
-folder (`spec/BENCH/tt_sample_N/command.log` and `header.spice`) and fails when a sample, a
-figure or its seed is missing or a figure is not a finite number.
+which are the steps of `make mismatch` (the runs gave `-j 2` or `-j 3`, which sets only the
+number of parallel runs). The first run simulated every block from its schematic (commit 992df65).
+The second simulated gd_switches and gd_trim from their extracted layouts and the other blocks
+from their schematics (commit d451f95, before the short cycle got its 10 ns step limit). The two
+sims of the first run took 29 min 44 s (track) and 51 min 32 s (trim), and those of the second
+35 min and 88 min, each pair side by side on eight shared cores. Each also ran tt without mismatch, which is the nominal column below. `gabdiv.mismatch`
+reads every figure and the seed from each sample's run folder (`spec/BENCH/tt_sample_N/command.log`
+and `header.spice`) and fails when a sample, a figure or its seed is missing or a figure is not a
+finite number.
 
 ## Results
 
@@ -27,6 +30,30 @@ Standard deviations are sample standard deviations over the thirty samples. The 
 tightest binding row of the figure at tt. The worst of a figure is its largest value, except for
 dv_zero_mv (largest magnitude) and step_min_mv (smallest), and the node capacitances, which have
 none.
+
+### Drawn core extracted
+
+| figure | row, limit | nominal tt | worst (sample) | mean | sigma | least | greatest |
+|---|---|---|---|---|---|---|---|
+| track.err_max_mv | tracking_mc, 1.5 mV | 0.0711 | 0.151 (21) | 0.0868 | 0.030 | 0.0323 | 0.151 |
+| track.abs_err_max_mv | function_typ, 10 mV | 0.307 | 3.828 (2) | 1.753 | 0.931 | 0.244 | 3.828 |
+| track.dv_zero_mv | | 0.0002 | 4.183 (12) | 0.529 | 1.94 | −3.810 | 4.183 |
+| track.cnode_cref_pf | | 0.3067 | | 0.30669 | 0.00010 | 0.3066 | 0.3069 |
+| track.cnode_dp_pf | | 5.9006 | | 5.9000 | 0.00095 | 5.8982 | 5.9019 |
+| track.cnode_dn_pf | | 5.9006 | | 5.9005 | 0.0011 | 5.8985 | 5.9023 |
+| trim.residual_max_mv | zero_trim_mc, 0.6 mV | 0.3097 | 0.401 (2) | 0.319 | 0.043 | 0.230 | 0.401 |
+| trim.offset_before_max_mv | | 37.511 | 41.695 (12) | 39.068 | 1.24 | 37.552 | 41.695 |
+| trim.step_min_mv | | 0.7511 | 0.7509 (23) | 0.75114 | 0.00012 | 0.7509 | 0.7514 |
+| trim.step_max_mv | | 0.7835 | 0.7838 (4) | 0.78356 | 0.00011 | 0.7833 | 0.7838 |
+
+No sample fails, and signoff reports both mismatch rows met with the same worst samples. The
+drawn trim array adds about 0.5 pF to each sensor pin, which lowers the step per LSB by
+about 1.6 %. The residual after trim rose at the nominal point from 0.045 mV on the schematic to 0.31 mV,
+because the offset now falls further from a whole code, and its worst over the samples rose from
+0.38 mV to 0.40 mV. It stays inside the 0.43 mV that the Budgets section of the Gabdiv
+architecture allows for the best code.
+
+### Every block from its schematic
 
 | figure | row, limit | nominal tt | worst (sample) | mean | sigma | least | greatest |
 |---|---|---|---|---|---|---|---|
