@@ -5,9 +5,10 @@ The plan was reviewed before any circuit work, by reading it against the specifi
 arithmetic on the kit's model cards. No simulation was part of the review. The plan was fixed as
 each row states. A second reading of the plan and the specification, again without simulation,
 added SR1 and SR2. The last column names the test or run that covers each finding and what it
-gave. Unless a run says otherwise, its figures come from the schematic with estimated wire loads,
-from `signoff run signoff/gabdiv.toml` at tt, ss_cold and ff_hot (the whole run of the README's
-results table). No finding has been run on an extracted layout yet.
+gave. Unless a run says otherwise, its figures come from `signoff run signoff/gabdiv.toml` at
+tt, ss_cold and ff_hot of 22 Dec 2026 (the whole run of the README's results table), with
+gd_switches and gd_trim simulated from their extracted layouts and the other blocks from their
+schematics with estimated wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -21,12 +22,12 @@ results table). No finding has been run on an extracted layout yet.
      - A trim code computed from the nominal 0.25 pF unit lands 4 codes short at cap bcs and 12 pF imbalance, leaving about 2.9 mV.
      - blocks zero_trim
      - The procedure measures its sensitivity with a probe code of magnitude 32 on the opposing side.
-     - tests/test_trim.py against a synthetic part with the unit at 0.9 and 1.1 of nominal passes. zero_trim gives 0.045, 0.335 and 0.344 mV at tt, ss_cold and ff_hot, and zero_trim_mc at most 0.374 mV over five samples. The measured step per LSB ranges from 0.692 mV (ff_hot) to 0.870 mV (ss_cold).
+     - tests/test_trim.py against a synthetic part with the unit at 0.9 and 1.1 of nominal passes. zero_trim gives 0.309, 0.331 and 0.017 mV at tt, ss_cold and ff_hot, and zero_trim_mc at most 0.402 mV over five samples. The measured step per LSB ranges from 0.680 mV (ff_hot) to 0.857 mV (ss_cold).
    * - DR2
      - S2 and S4 take a voltage-dependent channel charge when they close, which the node-capacitance measurement never sees.
      - degrades tracking margin
      - R_on of S2 and S4 allowed up to 600 ohm, and a 0.15 mV budget line.
-     - The closing bench (`make review-runs`, outside CI) gave −37.0, −23.7 and −3.9 fC at 1.15, 1.5 and 1.93 V at tt, and an effect on tracking of 0.076, 0.067 and 0.056 mV at tt, ss_cold and ff_hot. tracking gives 0.136, 0.158 and 0.104 mV.
+     - The closing bench (`make review-runs`, outside CI) gave −37.0, −23.7 and −3.9 fC at 1.15, 1.5 and 1.93 V at tt, and an effect on tracking of 0.076, 0.067 and 0.056 mV at tt, ss_cold and ff_hot. tracking gives 0.074, 0.100 and 0.044 mV. The closing bench on the extracted gd_switches is under DR12.
    * - DR3
      - A dummy on HOLD takes its whole charge from the floating hold node and adds about 1.2 fC/V.
      - degrades tracking margin
@@ -36,12 +37,12 @@ results table). No finding has been run on an extracted layout yet.
      - About 230 channel cycles per CI run at tight tolerances exceed the 30 minute aim.
      - degrades CI
      - Short cycle for track and trim, tolerances from a convergence check.
-     - `make convergence` at tt: reltol 1e-5 moved tracking by −1.2 uV, zero_trim by −0.9 uV, settle by +0.7 nV and droop by +2.6 nV, each under a tenth of its margin. The CI time is in the README.
+     - `make convergence` at tt with the drawn cells extracted: reltol 1e-5 moved tracking by +1.6 uV, zero_trim by +1.3 uV, settle by +0.7 nV and droop by −5.2 nV, each under a tenth of its margin. The CI time is in the README.
    * - DR5
      - A 4 pF hold capacitor gives 36 uV of kT/C at cap bcs.
      - block budget inconsistent
      - C_H = 5 pF (4.5 pF at bcs).
-     - noise bench, kT/C alone: 30.8, 29.3 and 32.4 uV at 70 C at tt, ss_cold and ff_hot. droop gives 0.02, 0.007 and 4.2 uV over 20 us.
+     - noise bench, kT/C alone: 30.8, 29.3 and 32.4 uV at 70 C at tt, ss_cold and ff_hot. droop gives 0.019, 0.014 and 4.25 uV over 20 us. The droop bench prints the current of every device on the hold node, and at ff_hot the track switch's PMOS puts 0.97 pA into it at 1.16 V, 94 % of it gate-induced drain leakage (notes of gd_sh).
    * - DR6
      - buffer_pm breaks the loop at INN, but the top cell ties INN to OUT.
      - check cannot run
@@ -87,3 +88,25 @@ results table). No finding has been run on an extracted layout yet.
      - degrades residual zero
      - The project's row trim_step bounds the worst step error over all codes of both signs and the sign change at 0.18 LSB.
      - trim_step gave 0.0018, 0.0017 and 0.0020 LSB at tt, ss_cold and ff_hot on the schematic with multi-finger switches, and gives 0.072, 0.065 and 0.080 LSB on the extracted gd_trim. A unit left off bit 5 by a missing bottom-plate via is the planted layout fault, and LVS of gd_trim fails on it.
+
+Runs outside CI
+---------------
+
+These runs are too long for CI and are make targets. Each record names its commit and says which
+cells were extracted.
+
+Crossings (`make crossings`, 22 Dec 2026, gd_switches and gd_trim extracted): each block's
+shortest bench ran at mos ff at 3.3 V and 70 C, mos ss at 3.6 V and 0 C, mos ss with bcs passives
+at 0 C, mos ff with wcs passives at 70 C and mos ss at 70 C. No figure missed a row or a block
+budget. The worst cases were a closing effect of 0.050 mV (ff MOS at 3.3 V and 70 C), an S/H step
+spread of 0.041 mV and a buffer input headroom of 472 mV (ss MOS with bcs passives), a trim step
+error of 0.080 LSB (every cap bcs place) and a settling error of 6.7 uV (ff MOS at 3.3 V and 70 C).
+No crossing needed a row of its own. The record is the crossings document.
+
+Mismatch (`make mismatch`, 22 Dec 2026, gd_switches and gd_trim extracted): over 30 fixed-seed
+samples at tt, tracking worst 0.151 mV (mean 0.087 mV, sigma 0.030 mV) and the residual zero after
+trim worst 0.401 mV (mean 0.319 mV, sigma 0.043 mV). No sample failed. The record, with an
+earlier run on the schematic, is in the design notes (Mismatch sweep).
+
+Convergence (`make convergence`, 22 Dec 2026, gd_switches and gd_trim extracted, at tt):
+reltol 1e-5 against 1e-4 moved tracking by +1.6 uV, zero_trim by +1.3 uV, function by −4.1 uV, settle by +0.7 nV and droop by −5.2 nV, each under a tenth of its margin (14.3 uV for tracking, 29.1 uV for zero_trim). It was not run at ss_cold or ff_hot. The record is in the channel notes (Run time and tolerance).

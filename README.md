@@ -30,42 +30,54 @@ and Vrba, in Robotics, Automation and Control, I-Tech, 2008), sections 2.1 to 2.
 
 ## Results
 
-Every figure below comes from the schematic (transistor netlists with estimated wire loads) in
-the whole `signoff run signoff/gabdiv.toml` of a clean-clone `.ci/run` on 22 December 2026, which
-ended SIGNOFF OPEN with model_agree as its only open row and took 15 min 0 s on 8 cores, pytest
-and the planted fault included. No row has been run on an extracted layout yet. Mismatch rows draw
-five fixed-seed samples at tt, and the noise row runs each corner at 70 C.
+The figures below come from the whole `signoff run signoff/gabdiv.toml` of 22 December 2026 on
+commit a426631's sources (the short cycle with its 10 ns step limit), which ended SIGNOFF OPEN
+with model_agree as its only open row. gd_switches and gd_trim were simulated from their
+extracted layouts (capacitance only), and gd_bias, gd_sh and gd_buf from their schematics with
+estimated wire loads, which signoff reports as "met on the schematic". Mismatch rows draw five
+fixed-seed samples at tt, and the noise row runs each corner at 70 C.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
 | power_typ | ≤ 0.8 mW | 0.339 | | | met |
-| function_typ | ≤ 10 mV | 0.305 | | | met |
-| function | ≤ 20 mV | 0.305 | 0.280 | 0.381 | met |
-| tracking | ±1.5 mV | 0.136 | 0.158 | 0.104 | met |
-| tracking_stretch | ±0.5 mV | 0.136 | 0.158 | 0.104 | met (stretch) |
-| tracking_mc | ±1.5 mV | 0.089 to 0.187 | | | met |
-| zero_trim | ≤ 0.6 mV | 0.045 | 0.335 | 0.344 | met |
-| zero_trim_mc | ≤ 0.6 mV | 0.103 to 0.374 | | | met |
-| droop | ≤ 100 µV | 0.019 | 0.007 | 4.24 | met |
-| droop_stretch | ≤ 30 µV | 0.019 | 0.007 | 4.24 | met (stretch) |
-| settle | ≤ 50 µV | 5.30 | 5.36 | 8.85 | met |
+| function_typ | ≤ 10 mV | 0.306 | | | met |
+| function | ≤ 20 mV | 0.306 | 0.282 | 0.387 | met |
+| tracking | ±1.5 mV | 0.074 | 0.100 | 0.044 | met |
+| tracking_stretch | ±0.5 mV | 0.074 | 0.100 | 0.044 | met (stretch) |
+| tracking_mc | ±1.5 mV | 0.065 to 0.117 | | | met |
+| zero_trim | ≤ 0.6 mV | 0.309 | 0.331 | 0.017 | met |
+| zero_trim_mc | ≤ 0.6 mV | 0.254 to 0.402 | | | met |
+| droop | ≤ 100 µV | 0.019 | 0.014 | 4.25 | met |
+| droop_stretch | ≤ 30 µV | 0.019 | 0.014 | 4.25 | met (stretch) |
+| settle | ≤ 50 µV | 5.28 | 5.35 | 6.52 | met |
 | buffer_pm | ≥ 60 deg | 82.5 | 82.8 | 82.0 | met |
 | noise at 70 C, estimate | ≤ 80 µV rms | 61.2 | 60.8 | 61.9 | met |
 | startup | ≤ 20 µs | −0.27 | −0.29 | −0.29 | met |
 | model_agree | ≤ 0.3 mV | not measured | | | pending, no model yet |
-| trim_step (project row) | ≤ 0.18 LSB | 0.0018 | 0.0017 | 0.0020 | met |
+| trim_step (project row, extracted gd_trim) | ≤ 0.18 LSB | 0.072 | 0.065 | 0.080 | met |
+
+The drawn cells have configurations of their own, each with DRC, LVS, extraction and one row on
+the cell alone. Their `signoff run` of 22 December 2026 ended SIGNOFF PASS:
+
+| configuration | row | limit | tt | ss_cold | ff_hot | area |
+|---|---|---|---|---|---|---|
+| gd_switches | closing (worse of S2 and S4) | ≤ 0.15 mV | 0.045 | 0.041 | 0.023 | 3542 µm² |
+| gd_trim | trim_step | ≤ 0.18 LSB | 0.072 | 0.065 | 0.080 | 0.106 mm² |
 
 A negative start-up time means that the reference current is within 5 % of its running value
 before VDD reaches 90 %. The trim_step row is the project's own: the worst error of one trim step
-over every code of both signs and the sign change.
+over every code of both signs and the sign change. In gd_trim it is set by the bit lines'
+capacitance, which the schematic does not hold (0.002 LSB there).
 
-At tt the track bench measured node capacitances of 0.307 pF (CREF) and 5.40 pF (DP, DN), and the
-bias drew 15.1 µA. With the references applied before the supply VREFH peaked at 80.6 mA (startup
-bench, reported only). The closing and sh_step benches run outside CI (`make review-runs`), and
-their figures are in the design review. `make convergence` reruns the track, trim, settle and
-droop benches at tt at ten times tighter reltol. Its last run moved every figure by less than a
-tenth of its margin (tracking by 1.2 µV, zero_trim by 0.9 µV), and the design notes of the channel
-hold its table.
+At tt the track bench measured node capacitances of 0.307 pF (CREF) and 5.90 pF (DP, DN), of
+which about 0.5 pF per pin is the drawn trim array's wiring, and the bias drew 15.1 µA. The
+extracted pin loads of gd_switches at tt are 80.8 fF on CREF and 39.44 fF and 39.45 fF on DP and
+DN. One short cycle of the channel with both drawn cells extracted took 24.5 s on one core. The
+whole run above took 19 min 20 s on 6 of 8 cores.
+
+The closing and sh_step benches, the convergence check, the 30-sample mismatch sweep and the
+crossings of the ranges run outside CI, and their records are in doc/ (the design review, the
+channel notes, the mismatch record and the crossings record).
 
 ## Pins
 

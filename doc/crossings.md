@@ -4,9 +4,14 @@ The three sign-off corners tie the MOS section to the passive sections and the s
 temperature: ss_cold is ss at 3.3 V and 0 C with res, cap and hbt wcs, and ff_hot is ff at 3.6 V
 and 70 C with bcs. The ranges of the specification also allow the crossings below, which no
 sign-off corner reaches. Each block's shortest bench runs once at each of them with `make
-crossings`, outside CI, beside a run of the same benches at the three corners. The figures come
-from the schematic (transistor netlists with estimated wire loads, no layout key in the
-configuration), with the cells and benches of commit 992df65, run on 22 December 2026.
+crossings`, outside CI, beside a run of the same benches at the three corners. The figures below
+come from the run of 22 December 2026 on the sources of commit b928d50, in which gd_switches and
+gd_trim were simulated from their extracted layouts and gd_bias, gd_sh and gd_buf from their
+schematics with estimated wire loads. A first run on 22 December 2026 (commit 992df65, every block
+from its schematic) gave the same power, sh_step and buf_ac figures and found no miss either.
+Against it the extracted core raised the closing pin loads by about 18 fF, lowered the closing
+charge's effect on tracking (0.085 mV at most on the schematic) and settling (9.41 µV at most),
+and raised the trim step error from 0.002 LSB to 0.080 LSB.
 
 ## Crossings
 
@@ -28,8 +33,8 @@ protection follows the MOS process (dio_ss, dio_ff).
 
 ## Runs
 
-`make crossings` ran these commands on 22 December 2026, one run folder each under
-build/signoff/crossings/, in 9 min 53 s:
+`make crossings` draws the layout and runs these commands, one run folder each under
+build/signoff/crossings/. The run of the tables below took 10 min 47 s on 8 cores:
 
     signoff sim signoff/gabdiv.toml power closing sh_step buf_ac settle trim_dnl --corner tt,ss_cold,ff_hot -j 3 --out build/signoff/crossings/corners
     signoff sim signoff/gabdiv.toml power closing sh_step buf_ac settle trim_dnl --corner ff_hot --at vdd=3.3 -j 3 --out build/signoff/crossings/ff_3v3_hot
@@ -58,11 +63,11 @@ holds at tt only.
 
 | figure | limit or budget | tt | ss_cold | ff_hot | ff_3v3_hot | ss_3v6_cold | ss_bcs_cold | ff_wcs_hot | ss_hot |
 |---|---|---|---|---|---|---|---|---|---|
-| p_avg |  | 0.00033947 | 0.00028174 | 0.00048062 | 0.00042855 | 0.00031758 | 0.00037543 | 0.00036363 | 0.00032636 |
+| p_avg |  | 0.00033947 | 0.00028174 | 0.00048063 | 0.00042856 | 0.00031758 | 0.00037544 | 0.00036364 | 0.00032637 |
 | i_bias_sup |  | -1.5097e-05 | -1.2699e-05 | -1.9346e-05 | -1.8789e-05 | -1.3183e-05 | -1.6741e-05 | -1.4759e-05 | -1.4443e-05 |
 | i_ibp |  | 4.9054e-06 | 4.0868e-06 | 6.3341e-06 | 6.172e-06 | 4.2138e-06 | 5.4565e-06 | 4.776e-06 | 4.7184e-06 |
 | i_ibn |  | 4.9054e-06 | 4.0868e-06 | 6.3341e-06 | 6.172e-06 | 4.2138e-06 | 5.4565e-06 | 4.776e-06 | 4.7184e-06 |
-| vdd_mw | ≤ 0.8 at tt (power_typ) | 0.33947 | 0.28174 | 0.48062 | 0.42855 | 0.31758 | 0.37543 | 0.36363 | 0.32636 |
+| vdd_mw | ≤ 0.8 at tt (power_typ) | 0.33947 | 0.28174 | 0.48063 | 0.42856 | 0.31758 | 0.37544 | 0.36364 | 0.32637 |
 | bias_total_ua | ≤ 20 at tt, 9.8 to 26.4 (bias) | 15.097 | 12.699 | 19.346 | 18.789 | 13.183 | 16.741 | 14.759 | 14.443 |
 | ibp_ua |  | 4.9054 | 4.0868 | 6.3341 | 6.172 | 4.2138 | 5.4565 | 4.776 | 4.7184 |
 | ibn_ua |  | 4.9054 | 4.0868 | 6.3341 | 6.172 | 4.2138 | 5.4565 | 4.776 | 4.7184 |
@@ -71,9 +76,10 @@ holds at tt only.
 
 | figure | limit or budget | tt | ss_cold | ff_hot | ff_3v3_hot | ss_3v6_cold | ss_bcs_cold | ff_wcs_hot | ss_hot |
 |---|---|---|---|---|---|---|---|---|---|
-| cj_cref_ff | ≤ 300 (switches) | 62.007 | 61.226 | 61.342 | 62.494 | 58.69 | 61.226 | 61.342 | 61.411 |
-| cj_dp_ff | ≤ 300 (switches) | 21.449 | 21.44 | 21.427 | 21.461 | 21.328 | 21.44 | 21.427 | 21.479 |
-| cj_dn_ff | ≤ 300 (switches) | 21.449 | 21.44 | 21.427 | 21.461 | 21.328 | 21.44 | 21.427 | 21.479 |
+| cj_cref_ff | ≤ 300 (switches) | 80.801 | 82.141 | 77.79 | 79.297 | 79.558 | 82.141 | 77.79 | 82.659 |
+| cj_dp_ff | ≤ 300 (switches) | 39.441 | 40.026 | 38.651 | 38.878 | 39.719 | 40.026 | 38.651 | 40.176 |
+| cj_dn_ff | ≤ 300 (switches) | 39.452 | 40.037 | 38.662 | 38.889 | 39.73 | 40.037 | 38.662 | 40.187 |
+| cj_dp_dn_diff_ff | within ±5 (switches, layout) | -0.01085 | -0.01085 | -0.01085 | -0.01085 | -0.01085 | -0.01085 | -0.01085 | -0.01085 |
 | ron_s2_1v10_ohm | ≤ 600 (switches) | 178.68 | 174.66 | 168.25 | 191.82 | 151.5 | 174.66 | 168.25 | 229.7 |
 | ron_s2_1v50_ohm | ≤ 600 (switches) | 231.59 | 241.79 | 196.09 | 234.53 | 190.78 | 241.79 | 196.09 | 309.8 |
 | ron_s2_1v95_ohm | ≤ 600 (switches) | 370.2 | 443.06 | 247.02 | 334.7 | 273.07 | 443.06 | 247.02 | 514.24 |
@@ -85,13 +91,18 @@ holds at tt only.
 | ron_s1_ohm | ≤ 500 (switches) | 288.07 | 333.58 | 276.74 | 262.1 | 353.86 | 333.58 | 276.74 | 373.36 |
 | ron_s3_ohm | ≤ 500 (switches) | 324.6 | 312.99 | 326.63 | 350.85 | 293.66 | 312.99 | 326.63 | 404.86 |
 | ron_s5_ohm | ≤ 500 (switches) | 324.6 | 312.99 | 326.63 | 350.85 | 293.66 | 312.99 | 326.63 | 404.86 |
-| q_close_1v15_fc |  | -36.987 | -34.459 | -47.147 | -39.235 | -41.458 | -34.459 | -47.147 | -34.423 |
-| q_close_1v50_fc |  | -23.73 | -23.257 | -32.9 | -23.97 | -31.496 | -23.257 | -32.9 | -22.642 |
-| q_close_1v93_fc |  | -3.8958 | -4.2392 | -12.178 | -3.3589 | -12.495 | -4.2392 | -12.178 | -3.8622 |
-| q_close_track_mv | ≤ 0.15 (tracking) | 0.076099 | 0.067453 | 0.056258 | 0.085094 | 0.039374 | 0.067453 | 0.056258 | 0.069487 |
-| q_s1_fc | within ±20 (switches) | 0.62528 | 0.53375 | 0.4608 | 0.64195 | 0.40497 | 0.53375 | 0.4608 | 0.39097 |
-| q_s3_fc | within ±20 (switches) | 0.048483 | 0.0042851 | 0.12561 | 0.05902 | 0.08044 | 0.0042851 | 0.12561 | -0.055806 |
-| q_s5_fc | within ±20 (switches) | -0.14471 | -0.17272 | -0.10296 | -0.12059 | -0.15769 | -0.17272 | -0.10296 | -0.15927 |
+| q_close_s2_1v15_fc |  | -38.799 | -35.997 | -49.41 | -41.362 | -43.219 | -35.997 | -49.41 | -35.997 |
+| q_close_s2_1v50_fc |  | -27.122 | -25.903 | -36.809 | -28.159 | -33.803 | -25.903 | -36.809 | -25.452 |
+| q_close_s2_1v93_fc |  | -10.203 | -9.637 | -19.057 | -10.53 | -17.591 | -9.637 | -19.057 | -9.4213 |
+| q_close_s4_1v15_fc |  | -38.799 | -35.997 | -49.41 | -41.362 | -43.219 | -35.997 | -49.41 | -35.997 |
+| q_close_s4_1v50_fc |  | -27.122 | -25.903 | -36.809 | -28.159 | -33.803 | -25.903 | -36.809 | -25.452 |
+| q_close_s4_1v93_fc |  | -10.203 | -9.6371 | -19.057 | -10.53 | -17.591 | -9.6371 | -19.057 | -9.4214 |
+| q_close_s2_track_mv | ≤ 0.15 (closing) | 0.045269 | 0.041037 | 0.023393 | 0.05022 | 0.015258 | 0.041037 | 0.023393 | 0.042254 |
+| q_close_s4_track_mv | ≤ 0.15 (closing) | 0.045269 | 0.041037 | 0.023393 | 0.05022 | 0.015258 | 0.041037 | 0.023393 | 0.042254 |
+| q_close_track_mv | ≤ 0.15 (closing) | 0.045269 | 0.041037 | 0.023393 | 0.05022 | 0.015258 | 0.041037 | 0.023393 | 0.042254 |
+| q_s1_fc | within ±20 (switches) | 0.5644 | 0.50508 | 0.46295 | 0.55621 | 0.42644 | 0.50508 | 0.46295 | 0.42183 |
+| q_s3_fc | within ±20 (switches) | -0.59134 | -0.60638 | -0.60704 | -0.60281 | -0.61928 | -0.60638 | -0.60704 | -0.67794 |
+| q_s5_fc | within ±20 (switches) | -0.71549 | -0.73589 | -0.7657 | -0.72074 | -0.77691 | -0.73589 | -0.7657 | -0.74988 |
 
 ### gd_sh, sh_step bench
 
@@ -139,49 +150,51 @@ holds at tt only.
 
 | figure | limit or budget | tt | ss_cold | ff_hot | ff_3v3_hot | ss_3v6_cold | ss_bcs_cold | ff_wcs_hot | ss_hot |
 |---|---|---|---|---|---|---|---|---|---|
-| dp_final |  | 1.1549 | 1.1541 | 1.1558 | 1.1558 | 1.1541 | 1.1558 | 1.1541 | 1.1541 |
-| holdp_final |  | 1.1549 | 1.1541 | 1.1558 | 1.1558 | 1.1541 | 1.1558 | 1.1541 | 1.1541 |
-| dn_final |  | 1.1549 | 1.1541 | 1.1558 | 1.1558 | 1.1541 | 1.1558 | 1.1541 | 1.1541 |
-| holdn_final |  | 1.1549 | 1.1541 | 1.1558 | 1.1558 | 1.1541 | 1.1558 | 1.1541 | 1.1541 |
-| dp_check |  | 5.0064e-06 | 5.0256e-06 | 8.4087e-06 | 9.2542e-06 | 5.6254e-06 | 5.3296e-06 | 8.7066e-06 | 5.4359e-06 |
-| dp_end |  | -2.8813e-07 | -3.3076e-07 | -4.4017e-07 | -1.5043e-07 | 2.8951e-07 | 2.5957e-08 | -1.3605e-07 | 9.4921e-08 |
-| holdp_check |  | 5.0067e-06 | 5.0261e-06 | 8.4108e-06 | 9.258e-06 | 5.6254e-06 | 5.3291e-06 | 8.7103e-06 | 5.444e-06 |
-| holdp_end |  | -2.8936e-07 | -3.3148e-07 | -4.3933e-07 | -1.4908e-07 | 2.8885e-07 | 2.441e-08 | -1.3392e-07 | 9.3909e-08 |
-| dn_check |  | 4.9902e-06 | 5.019e-06 | 8.378e-06 | 9.2353e-06 | 5.6146e-06 | 5.3128e-06 | 8.6862e-06 | 5.4256e-06 |
-| dn_end |  | -3.0465e-07 | -3.3511e-07 | -4.7147e-07 | -1.6954e-07 | 2.7795e-07 | 4.9426e-09 | -1.5687e-07 | 8.4925e-08 |
-| holdn_check |  | 4.9904e-06 | 5.0196e-06 | 8.3801e-06 | 9.2391e-06 | 5.6146e-06 | 5.3123e-06 | 8.6899e-06 | 5.4338e-06 |
-| holdn_end |  | -3.0585e-07 | -3.3584e-07 | -4.7061e-07 | -1.6818e-07 | 2.7731e-07 | 3.3927e-09 | -1.5475e-07 | 8.3949e-08 |
-| err_uv | ≤ 50 (settle) | 5.2963 | 5.3576 | 8.8507 | 9.4073 | 5.3373 | 5.3089 | 8.8446 | 5.3501 |
-| err_dp_uv | ≤ 50 (settle) | 5.2945 | 5.3564 | 8.8489 | 9.4047 | 5.3359 | 5.3036 | 8.8426 | 5.341 |
-| err_holdp_uv | ≤ 50 (settle) | 5.296 | 5.3576 | 8.8502 | 9.4071 | 5.3365 | 5.3046 | 8.8442 | 5.3501 |
-| err_dn_uv | ≤ 50 (settle) | 5.2948 | 5.3542 | 8.8495 | 9.4049 | 5.3367 | 5.3079 | 8.8431 | 5.3407 |
-| err_holdn_uv | ≤ 50 (settle) | 5.2963 | 5.3554 | 8.8507 | 9.4073 | 5.3373 | 5.3089 | 8.8446 | 5.3499 |
+| dp_final |  | 1.1541 | 1.1533 | 1.1549 | 1.1549 | 1.1533 | 1.1549 | 1.1533 | 1.1533 |
+| holdp_final |  | 1.1541 | 1.1533 | 1.1549 | 1.1549 | 1.1533 | 1.1549 | 1.1533 | 1.1533 |
+| dn_final |  | 1.1541 | 1.1533 | 1.1549 | 1.1549 | 1.1533 | 1.1549 | 1.1533 | 1.1533 |
+| holdn_final |  | 1.1541 | 1.1533 | 1.1549 | 1.1549 | 1.1533 | 1.1549 | 1.1533 | 1.1533 |
+| dp_check |  | 4.9408e-06 | 5.7028e-06 | 6.7714e-06 | 6.3207e-06 | 5.5096e-06 | 5.1528e-06 | 6.9482e-06 | 4.8581e-06 |
+| dp_end |  | -3.3904e-07 | 3.6081e-07 | 2.5515e-07 | -3.9464e-07 | 1.9104e-07 | -1.4392e-07 | 4.3263e-07 | -4.1588e-07 |
+| holdp_check |  | 4.9411e-06 | 5.7033e-06 | 6.772e-06 | 6.3226e-06 | 5.5096e-06 | 5.1523e-06 | 6.95e-06 | 4.8662e-06 |
+| holdp_end |  | -3.4027e-07 | 3.6007e-07 | 2.5449e-07 | -3.9526e-07 | 1.9038e-07 | -1.4549e-07 | 4.3291e-07 | -4.1692e-07 |
+| dn_check |  | 4.9561e-06 | 5.7234e-06 | 6.7918e-06 | 6.343e-06 | 5.5356e-06 | 5.1742e-06 | 6.9705e-06 | 4.8747e-06 |
+| dn_end |  | -3.2305e-07 | 3.7376e-07 | 2.745e-07 | -3.7437e-07 | 2.2141e-07 | -1.2362e-07 | 4.5243e-07 | -3.9808e-07 |
+| holdn_check |  | 4.9564e-06 | 5.724e-06 | 6.7924e-06 | 6.3449e-06 | 5.5356e-06 | 5.1736e-06 | 6.9724e-06 | 4.8828e-06 |
+| holdn_end |  | -3.2427e-07 | 3.7302e-07 | 2.7383e-07 | -3.7499e-07 | 2.2076e-07 | -1.2516e-07 | 4.5273e-07 | -3.9914e-07 |
+| err_uv | ≤ 50 (settle) | 5.2813 | 5.3509 | 6.5186 | 6.7199 | 5.3192 | 5.2988 | 6.5197 | 5.2832 |
+| err_dp_uv | ≤ 50 (settle) | 5.2798 | 5.342 | 6.5162 | 6.7154 | 5.3186 | 5.2968 | 6.5155 | 5.274 |
+| err_holdp_uv | ≤ 50 (settle) | 5.2813 | 5.3432 | 6.5175 | 6.7178 | 5.3192 | 5.2978 | 6.5171 | 5.2832 |
+| err_dn_uv | ≤ 50 (settle) | 5.2792 | 5.3497 | 6.5173 | 6.7174 | 5.3142 | 5.2978 | 6.5181 | 5.2728 |
+| err_holdn_uv | ≤ 50 (settle) | 5.2807 | 5.3509 | 6.5186 | 6.7199 | 5.3148 | 5.2988 | 6.5197 | 5.282 |
 
 ### gd_trim, trim_dnl bench
 
 | figure | limit or budget | tt | ss_cold | ff_hot | ff_3v3_hot | ss_3v6_cold | ss_bcs_cold | ff_wcs_hot | ss_hot |
 |---|---|---|---|---|---|---|---|---|---|
-| step_err_max_lsb | ≤ 0.18 (trim_step) | 0.0018262 | 0.0016533 | 0.0020027 | 0.0019747 | 0.0016772 | 0.0020782 | 0.0016174 | 0.0017033 |
-| worst_step_from |  | -32 | -32 | -32 | -32 | -32 | -32 | -32 | -32 |
-| worst_step_to |  | -31 | -31 | -31 | -31 | -31 | -31 | -31 | -31 |
-| lsb_ff |  | 249.83 | 274.87 | 224.9 | 224.88 | 275.08 | 225.03 | 274.75 | 274.88 |
-| idle_mismatch_ff | equal halves (trim) | 0 | 0.0001 | 0 | 0 | 0 | 0.0001 | 0 | 0 |
-| zero_sign_diff_ff |  | 0 | 0.0002 | 0 | 0 | 0 | 0.0002 | 0 | 0 |
+| step_err_max_lsb | ≤ 0.18 (trim_step) | 0.071717 | 0.064922 | 0.079781 | 0.079778 | 0.064739 | 0.079481 | 0.065158 | 0.065113 |
+| worst_step_from |  | -8 | -8 | -8 | -8 | -40 | -8 | -8 | -8 |
+| worst_step_to |  | -7 | -7 | -7 | -7 | -39 | -7 | -7 | -7 |
+| lsb_ff |  | 246.62 | 271.59 | 221.71 | 221.69 | 271.71 | 221.75 | 271.56 | 271.63 |
+| idle_mismatch_ff | equal halves (trim) | 0.005 | 0.006 | 0.005 | 0.005 | 0.005 | 0.006 | 0.005 | 0.005 |
+| zero_sign_diff_ff |  | 0.01 | 0.012 | 0.01 | 0.01 | 0.01 | 0.012 | 0.01 | 0.01 |
 
 ## Worst cases
 
 | quantity | figure | worst | where | limit or budget |
 |---|---|---|---|---|
-| closing charge, as tracking error | closing.q_close_track_mv | 0.0851 mV | ff_3v3_hot | 0.15 mV |
+| closing charge, as tracking error | closing.q_close_track_mv | 0.0502 mV | ff_3v3_hot | 0.15 mV |
 | S/H step spread over 1.15 V to 1.93 V | sh_step.step_spread_mv | 0.0406 mV | ss_bcs_cold | 0.3 mV |
-| trim step error | trim_dnl.step_err_max_lsb | 0.00208 LSB | ss_bcs_cold | 0.18 LSB |
-| settling 1 µs after S2 (S4) | settle.err_uv | 9.41 µV | ff_3v3_hot | 50 µV |
+| trim step error | trim_dnl.step_err_max_lsb | 0.0798 LSB | ff_hot | 0.18 LSB |
+| settling 1 µs after S2 (S4) | settle.err_uv | 6.72 µV | ff_3v3_hot | 50 µV |
 | buffer input headroom at 1.93 V | buf_ac.headroom_mv | 472 mV | ss_bcs_cold | above 0 |
 
 The closing charge and the settling error are both worst at ff_3v3_hot, ff MOS at the lower
-supply and 70 C, and exceed their ff_hot values (0.0563 mV and 8.85 µV). The S/H spread and the
-trim step error are worst with ss MOS and bcs passives, where the hold capacitor measures 4.50 pF
-and the trim LSB 225 fF. Every worst case stays well inside its limit.
+supply and 70 C, and exceed their ff_hot values (0.0234 mV and 6.52 µV). The S/H spread is worst
+with ss MOS and bcs passives, where the hold capacitor measures 4.50 pF. The trim step error
+follows the cap section: 0.080 LSB wherever the cap is bcs (LSB 222 fF) against 0.065 LSB at wcs,
+because the bit lines' capacitance is a larger share of a smaller unit. Every worst case stays
+well inside its limit.
 
 ## Headroom
 
@@ -200,4 +213,5 @@ Only the shortest bench of each block ran at the crossings. The track, trim, dro
 startup benches, and so the rows function, tracking, zero_trim, droop, noise and startup, have
 not been run there. The closing bench gives the same figures at ss_bcs_cold as at ss_cold and at
 ff_wcs_hot as at ff_hot, as it must, because gd_switches holds no resistor or capacitor of the
-kit and its bench drives ideal capacitors. No figure here comes from an extracted layout.
+kit and its bench drives ideal capacitors. The extracted netlists carry capacitance only, so
+the res and cap sections do not reach the drawn wiring.

@@ -49,20 +49,22 @@ tt. With the default abstol, vntol and chgtol and gear at reltol=1e-4, 4 µs of 
 `make convergence` runs the track, trim, settle and droop benches at tt, without mismatch
 samples, at their reltol of 1e-4 and in a copy of the sources at 1e-5, and passes a row when the
 tighter run moves its figure by less than a tenth of the margin that the normal run leaves. Its
-run on the schematic took 14 min 51 s on 8 cores and passed every row:
+run of 22 Dec 2026, with gd_switches and gd_trim extracted and the short cycle's 10 ns step
+limit, took 16 min 43 s on 8 cores and passed every row:
 
 | bench | row | limit | reltol 1e-4 | reltol 1e-5 | shift | margin / 10 |
 |---|---|---|---|---|---|---|
-| track | function_typ | 10 mV | 0.305 | 0.304 | −0.001 | 0.97 |
-| track | function | 20 mV | 0.305 | 0.304 | −0.001 | 1.97 |
-| track | tracking | 1.5 mV | 0.1358 | 0.1346 | −0.0012 | 0.136 |
-| trim | zero_trim | 0.6 mV | 0.0453 | 0.0444 | −0.0009 | 0.0555 |
-| settle | settle | 50 µV | 5.2963 | 5.297 | +0.0007 | 4.47 |
-| droop | droop | 100 µV | 0.0189 | 0.0215 | +0.0026 | 10 |
+| track | function_typ | 10 mV | 0.3056 | 0.3015 | −0.0041 | 0.969 |
+| track | function | 20 mV | 0.3056 | 0.3015 | −0.0041 | 1.97 |
+| track | tracking | 1.5 mV | 0.0742 | 0.0758 | +0.0016 | 0.143 |
+| trim | zero_trim | 0.6 mV | 0.3087 | 0.3100 | +0.0013 | 0.0291 |
+| settle | settle | 50 µV | 5.2813 | 5.282 | +0.0007 | 4.47 |
+| droop | droop | 100 µV | 0.019117 | 0.013879 | −0.00524 | 10 |
 
-The check ran at tt only. At ss_cold and ff_hot zero_trim leaves a margin of about 0.26 mV, so
-a tenth is 26 µV, and the shift at tt (0.9 µV) is well inside it, but those corners have not been
-run at 1e-5.
+An earlier run on the schematic (every block from its schematic, no step limit) passed every row
+as well, with shifts of −1.2 µV on tracking and −0.9 µV on zero_trim. The check ran at tt only. At
+ss_cold zero_trim leaves a margin of about 0.27 mV, so a tenth is 27 µV, and the shift at tt
+(1.3 µV) is well inside it, but the other corners have not been run at 1e-5.
 
 ## Time step at the sampling edge
 
@@ -72,7 +74,7 @@ falling edge of SHB in phase N, with "timestep too small" in the pad diode of DP
 through with a 10 ns limit on the time step, and also with trapezoidal integration, and it stopped
 again with gear at maxord=2. The short cycle of the track and trim benches therefore holds the
 step to 10 ns. The cycle took 24.7 s on one core with the limit against about 26 s without it, and
-the new whole run and its convergence check are below and in the README.
+the new whole run is in the README and its convergence check under Run time and tolerance.
 
 ## Plot-local vectors
 
