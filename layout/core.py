@@ -64,6 +64,25 @@ class Canvas:
         return path
 
 
+class Mirror:
+    """Draws into the canvas, with x mirrored about x = 0 when sign is -1."""
+
+    def __init__(self, canvas, sign=1):
+        self.canvas = canvas
+        self.sign = sign
+
+    def box(self, layer, left, bottom, right, top):
+        self.canvas.box(layer, self.sign * left, bottom, self.sign * right, top)
+
+    def label(self, layer, text, x, y):
+        self.canvas.label(layer, text, self.sign * x, y)
+
+    def place(self, pcell, parameters, x, y):
+        if self.sign > 0:
+            return self.canvas.place(pcell, parameters, x, y)
+        return self.canvas.place(pcell, parameters, -x, y, mirror=True, rotation=2)
+
+
 # gd_switches
 
 RING = 0.6
@@ -87,23 +106,8 @@ BUFFER_P = (2, 0.4, 1, ["rail", "gate_n"], "gate_p")
 BUFFER_N = (1, 0.45, 1, ["rail", "gate_n"], "gate_p")
 
 
-class Pen:
+class Pen(Mirror):
     """Draws one side of the cell; sign -1 mirrors the DN side about x = 0 into the DP side."""
-
-    def __init__(self, canvas, sign=1):
-        self.canvas = canvas
-        self.sign = sign
-
-    def box(self, layer, left, bottom, right, top):
-        self.canvas.box(layer, self.sign * left, bottom, self.sign * right, top)
-
-    def label(self, layer, text, x, y):
-        self.canvas.label(layer, text, self.sign * x, y)
-
-    def place(self, pcell, parameters, x, y):
-        if self.sign > 0:
-            return self.canvas.place(pcell, parameters, x, y)
-        return self.canvas.place(pcell, parameters, -x, y, mirror=True, rotation=2)
 
     def via1(self, x, y):
         self.box("via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
@@ -456,23 +460,8 @@ def trim_slice_x(place):
     return trim_channel(4) - 56 + 16 * place - TRIM_BOT_X
 
 
-class TrimHalf:
-    """Draws into one half; side -1 mirrors x about the centre line of the array."""
-
-    def __init__(self, canvas, side):
-        self.canvas = canvas
-        self.side = side
-
-    def box(self, layer, left, bottom, right, top):
-        self.canvas.box(layer, self.side * left, bottom, self.side * right, top)
-
-    def label(self, layer, text, x, y):
-        self.canvas.label(layer, text, self.side * x, y)
-
-    def place(self, pcell, parameters, x, y):
-        if self.side > 0:
-            return self.canvas.place(pcell, parameters, x, y)
-        return self.canvas.place(pcell, parameters, -x, y, mirror=True, rotation=2)
+class TrimHalf(Mirror):
+    """Draws into one half; sign -1 mirrors x about the centre line of the array."""
 
     def vline(self, layer, x, y1, y2, width):
         self.box(layer, x - width / 2, min(y1, y2) - width / 2, x + width / 2, max(y1, y2) + width / 2)
