@@ -73,7 +73,10 @@ At tt the track bench measured node capacitances of 0.307 pF (CREF) and 5.90 pF 
 which about 0.5 pF per pin is the drawn trim array's wiring, and the bias drew 15.1 µA. The
 extracted pin loads of gd_switches at tt are 80.8 fF on CREF and 39.44 fF and 39.45 fF on DP and
 DN. One short cycle of the channel with both drawn cells extracted took 24.5 s on one core. The
-whole run above took 19 min 20 s on 6 of 8 cores.
+whole run above took 19 min 20 s on 6 of 8 cores. A clean-clone `.ci/run` of commit 05413ef with
+an empty HOME (22 December 2026) printed the same figures at every corner, ended SIGNOFF OPEN on
+gabdiv.toml and SIGNOFF PASS on gd_switches.toml and gd_trim.toml, with both planted faults
+caught, and took 18 min 33 s on 8 cores, layout, pytest and the three configurations included.
 
 The closing and sh_step benches, the convergence check, the 30-sample mismatch sweep and the
 crossings of the ranges run outside CI, and their records are in doc/ (the design review, the
