@@ -14,8 +14,10 @@ SHELL := /bin/bash
 
 .PHONY: demo test layout layout-png unit signoff pending sim review-runs convergence mismatch crossings clean
 
+# the track bench at tt on the schematics, through signoff's own corner header
 demo:
-	$(PYTHON) -m gabdiv.demo $(POINTS)
+	signoff sim signoff/gabdiv.toml track --corner tt --schematic --samples 0 -j 4 --out build/demo
+	$(PYTHON) -m gabdiv.demo build/demo/spec/track/tt
 
 test: layout unit signoff pending
 

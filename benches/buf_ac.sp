@@ -1,4 +1,4 @@
-gabdiv buffer loop gain and common-mode rejection
+* gabdiv buffer loop gain, common-mode rejection and follower error
 
 vsup vdd 0 {vdd}
 xbias vdd 0 ibp ibn gd_bias
@@ -29,6 +29,15 @@ xsat vdd 0 ibs sat_inp sat_out sat_out gd_buf
 vsat sat_inp 0 1.93
 cadc_sat sat_out 0 5p
 
+* follower error at the bottom and middle of the held range, the top one is xsat
+xbias_follower vdd 0 ib_low ib_mid gd_bias
+xfollower_low vdd 0 ib_low low_in low_out low_out gd_buf
+vlow low_in 0 1.15
+cadc_low low_out 0 5p
+xfollower_mid vdd 0 ib_mid mid_in mid_out mid_out gd_buf
+vmid mid_in 0 1.5
+cadc_mid mid_out 0 5p
+
 .control
 set num_threads=1
 save all
@@ -50,6 +59,12 @@ echo "ibias_ua = $&ibias_ua"
 echo "headroom_mv = $&headroom_mv"
 echo "vsd_tail_mv = $&vsd_tail_mv"
 echo "vsg_pair_mv = $&vsg_pair_mv"
+let follower_1v15_uv = (v(low_out) - 1.15)*1e6
+let follower_1v50_uv = (v(mid_out) - 1.5)*1e6
+let follower_1v93_uv = (v(sat_out) - 1.93)*1e6
+echo "follower_1v15_uv = $&follower_1v15_uv"
+echo "follower_1v50_uv = $&follower_1v50_uv"
+echo "follower_1v93_uv = $&follower_1v93_uv"
 
 ac dec 40 1 1g
 let loop = -v(out)/v(inn)

@@ -1,4 +1,4 @@
-gabdiv switch network, closing charge, opening residue, on-resistance and pin load
+* gabdiv switch network: closing charge, opening residue, on-resistance and pin load
 
 .param t_edge=5n
 .param c_ref=125p c_sensor=150p c_couple=2p
@@ -124,13 +124,12 @@ Vcj_dn_dn cj_dn_dn 0 dc {v_pin} ac 1
 xcj_dn vdd 0 vrefh_ideal vrefl_ideal cj_dn_cref cj_dn_dp cj_dn_dn
 + cj_phase cj_phase cj_phase cj_phase cj_phase gd_switches
 
-.options method=gear reltol=1e-4
 
 .control
 set num_threads=1
 set failed = 0
 
-* pin load at 1 mhz
+* pin load at 1 MHz
 ac lin 1 1meg 1meg
 let cj_cref_ff = abs(imag(i(vcj_cref_cref)))/(2*pi*1meg)*1e15
 let cj_dp_ff = abs(imag(i(vcj_dp_dp)))/(2*pi*1meg)*1e15
@@ -229,7 +228,7 @@ let q_s1_fc = q_s1*1e15
 let q_s3_fc = q_s3*1e15
 let q_s5_fc = q_s5*1e15
 
-* closing charge as tracking error, (50, 250) pf against (150, 150) pf, the worse side counts
+* closing charge as tracking error, (50, 250) pF against (150, 150) pF, the worse side counts
 let q_close_s2_track_mv = abs(q_close_s2_1v93/177p - q_close_s2_1v15/377p)*1e3
 let q_close_s4_track_mv = abs(q_close_s4_1v93/177p - q_close_s4_1v15/377p)*1e3
 let q_close_track_mv = q_close_s2_track_mv

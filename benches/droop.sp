@@ -8,7 +8,7 @@
 * start tracking from. gmin is lowered and no rshunt is set, because either at its default
 * drains a few pA from a hold node and would be read as droop.
 .ic v(xdut.holdp)=0.5 v(xdut.holdn)=0.5
-.options method=gear reltol=1e-4 gmin=1e-15
+.options gmin=1e-15
 
 .control
 set num_threads=1
@@ -31,21 +31,26 @@ foreach setting 1 2
     save @n.xdut.xbuf{$side}.xmi1.nsg13_hv_pmos[ige]
     save @n.xdut.xsh{$side}.xmp.nsg13_hv_pmos[igisl] @n.xdut.xsh{$side}.xmp.nsg13_hv_pmos[ijs]
   end
-  tran 50n 51.3u
+  let t_stop = t_hold_n + 21.1u
+  tran 50n $&t_stop
+  let p_from = t_hold_p + 1u
+  let p_to = t_hold_p + 21u
+  let n_from = t_hold_n + 1u
+  let n_to = t_hold_n + 21u
   let p_start = unset
   let n_start = unset
-  meas tran p_start find v(outp) at=6.2u
-  meas tran n_start find v(outn) at=31.2u
+  meas tran p_start find v(outp) at=$&p_from
+  meas tran n_start find v(outn) at=$&n_from
   let p_rel = v(outp) - p_start
   let n_rel = v(outn) - n_start
   let p_a = unset
   let p_b = unset
   let n_a = unset
   let n_b = unset
-  meas tran p_a find p_rel at=6.2u
-  meas tran p_b find p_rel at=26.2u
-  meas tran n_a find n_rel at=31.2u
-  meas tran n_b find n_rel at=51.2u
+  meas tran p_a find p_rel at=$&p_from
+  meas tran p_b find p_rel at=$&p_to
+  meas tran n_a find n_rel at=$&n_from
+  meas tran n_b find n_rel at=$&n_to
   if p_start <= unset or n_start <= unset or p_a <= unset or p_b <= unset or n_a <= unset or n_b <= unset
     echo "error: a measure of droop found nothing"
     quit 1
@@ -66,13 +71,15 @@ foreach setting 1 2
   foreach side_number 1 2
     if $side_number = 1
       set side = p
-      set t_from = 6.2e-6
-      set t_to = 24.9e-6
+      let window_from = t_hold_p + 1u
+      let window_to = t_phase_n - 0.1u
     else
       set side = n
-      set t_from = 31.2e-6
-      set t_to = 49.9e-6
+      let window_from = t_hold_n + 1u
+      let window_to = t_cycle - 0.1u
     end
+    set t_from = "$&window_from"
+    set t_to = "$&window_to"
     if $side_number = $setting
       set size = 50
     else

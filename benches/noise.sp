@@ -1,4 +1,4 @@
-gabdiv held output noise estimate
+* gabdiv held output noise estimate
 * ngspice has no periodic noise analysis, so the figure is an estimate: kT/C of the hold
 * capacitor as it is in hold, added in power to the buffer's output .noise from 10 Hz to 1 GHz
 

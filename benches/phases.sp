@@ -9,27 +9,41 @@
 .param t_cyc={2*t_n}
 .param v_hi={vdd*phases_on}
 
+* edges within a phase
+.param t_s1_on=0.1u t_open=3u t_s2_on=3.1u
+.param t_sample={5.1u+stretch} t_sht_off={5.15u+stretch} t_hold={5.2u+stretch}
+.param t_s2_off={5.3u+stretch} t_s3_on={5.4u+stretch}
+
+* instants the benches read
+* Each output is read 2 us into its hold, and its droop is taken from 1 us to 21 us into it.
+.param t_read={t_hold+2u}
+.csparam t_close_p={t_s2_on} t_close_n={t_n+t_s2_on}
+.csparam t_sample_p={t_sample} t_sample_n={t_n+t_sample}
+.csparam t_hold_p={t_hold} t_hold_n={t_n+t_hold}
+.csparam t_read_p={t_read} t_read_n={t_n+t_read}
+.csparam t_phase_n={t_n} t_cycle={t_cyc}
+
 * phase P
-Vph_s1 s1_drv 0 pwl(0 0 0.1u 0 {0.1u+t_edge} {v_hi} 3u {v_hi} {3u+t_edge} 0
-+ {t_n+0.1u} 0 {t_n+0.1u+t_edge} {v_hi} {t_n+3u} {v_hi} {t_n+3u+t_edge} 0 {t_cyc} 0) r=0
-Vph_s2 s2_drv 0 pwl(0 0 3.1u 0 {3.1u+t_edge} {v_hi} {5.3u+stretch} {v_hi}
-+ {5.3u+stretch+t_edge} 0 {t_cyc} 0) r=0
-Vph_s3 s3_drv 0 pwl(0 {v_hi} 3u {v_hi} {3u+t_edge} 0 {5.4u+stretch} 0
-+ {5.4u+stretch+t_edge} {v_hi} {t_cyc} {v_hi}) r=0
-Vph_shtp shtp_drv 0 pwl(0 0 {t_edge} {v_hi} {5.15u+stretch} {v_hi} {5.15u+stretch+t_edge} 0
+Vph_s1 s1_drv 0 pwl(0 0 {t_s1_on} 0 {t_s1_on+t_edge} {v_hi} {t_open} {v_hi} {t_open+t_edge} 0
++ {t_n+t_s1_on} 0 {t_n+t_s1_on+t_edge} {v_hi} {t_n+t_open} {v_hi} {t_n+t_open+t_edge} 0
 + {t_cyc} 0) r=0
-Vph_shbp shbp_drv 0 pwl(0 {v_hi} {5.1u+stretch} {v_hi} {5.1u+stretch+t_edge} 0
-+ {5.2u+stretch} 0 {5.2u+stretch+t_edge} {v_hi} {t_cyc} {v_hi}) r=0
+Vph_s2 s2_drv 0 pwl(0 0 {t_s2_on} 0 {t_s2_on+t_edge} {v_hi} {t_s2_off} {v_hi} {t_s2_off+t_edge} 0
++ {t_cyc} 0) r=0
+Vph_s3 s3_drv 0 pwl(0 {v_hi} {t_open} {v_hi} {t_open+t_edge} 0 {t_s3_on} 0
++ {t_s3_on+t_edge} {v_hi} {t_cyc} {v_hi}) r=0
+Vph_shtp shtp_drv 0 pwl(0 0 {t_edge} {v_hi} {t_sht_off} {v_hi} {t_sht_off+t_edge} 0 {t_cyc} 0) r=0
+Vph_shbp shbp_drv 0 pwl(0 {v_hi} {t_sample} {v_hi} {t_sample+t_edge} 0 {t_hold} 0
++ {t_hold+t_edge} {v_hi} {t_cyc} {v_hi}) r=0
 
 * phase N
-Vph_s4 s4_drv 0 pwl(0 0 {t_n+3.1u} 0 {t_n+3.1u+t_edge} {v_hi} {t_n+5.3u+stretch} {v_hi}
-+ {t_n+5.3u+stretch+t_edge} 0 {t_cyc} 0) r=0
-Vph_s5 s5_drv 0 pwl(0 {v_hi} {t_n+3u} {v_hi} {t_n+3u+t_edge} 0 {t_n+5.4u+stretch} 0
-+ {t_n+5.4u+stretch+t_edge} {v_hi} {t_cyc} {v_hi}) r=0
-Vph_shtn shtn_drv 0 pwl(0 0 {t_n} 0 {t_n+t_edge} {v_hi} {t_n+5.15u+stretch} {v_hi}
-+ {t_n+5.15u+stretch+t_edge} 0 {t_cyc} 0) r=0
-Vph_shbn shbn_drv 0 pwl(0 {v_hi} {t_n+5.1u+stretch} {v_hi} {t_n+5.1u+stretch+t_edge} 0
-+ {t_n+5.2u+stretch} 0 {t_n+5.2u+stretch+t_edge} {v_hi} {t_cyc} {v_hi}) r=0
+Vph_s4 s4_drv 0 pwl(0 0 {t_n+t_s2_on} 0 {t_n+t_s2_on+t_edge} {v_hi} {t_n+t_s2_off} {v_hi}
++ {t_n+t_s2_off+t_edge} 0 {t_cyc} 0) r=0
+Vph_s5 s5_drv 0 pwl(0 {v_hi} {t_n+t_open} {v_hi} {t_n+t_open+t_edge} 0 {t_n+t_s3_on} 0
++ {t_n+t_s3_on+t_edge} {v_hi} {t_cyc} {v_hi}) r=0
+Vph_shtn shtn_drv 0 pwl(0 0 {t_n} 0 {t_n+t_edge} {v_hi} {t_n+t_sht_off} {v_hi}
++ {t_n+t_sht_off+t_edge} 0 {t_cyc} 0) r=0
+Vph_shbn shbn_drv 0 pwl(0 {v_hi} {t_n+t_sample} {v_hi} {t_n+t_sample+t_edge} 0 {t_n+t_hold} 0
++ {t_n+t_hold+t_edge} {v_hi} {t_cyc} {v_hi}) r=0
 
 * driver impedance
 Rph_s1 s1_drv s1 50

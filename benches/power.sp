@@ -12,7 +12,7 @@ Rbias_ibp bias_ibp_sense bias_ibp 1
 Vbias_ibn bias_vdd bias_ibn_sense {0.9}
 Rbias_ibn bias_ibn_sense bias_ibn 1
 
-.options method=gear reltol=1e-4 rshunt=1e12
+.options rshunt=1e12
 .tran 50n 150u
 .control
 set num_threads=1

@@ -4,23 +4,28 @@
 .include benches/phases.sp
 .param short=0 stretch=11u cdp=250p cdn=250p
 
-* S2 closes at 3.1 us and S4 at 28.1 us, the finals are read 10 us after each check
-.options method=gear reltol=1e-4 rshunt=1e12
+* each node is checked 1 us after S2 (S4) closes, and its final value is read 10 us later
+.options rshunt=1e12
 .control
 set num_threads=1
 save dp dn xdut.holdp xdut.holdn
-tran 20n 39.2u
+let t_stop = t_close_n + 11.1u
+tran 20n $&t_stop
 let unset = -1e9
+let p_check = t_close_p + 1u
+let p_final = t_close_p + 11u
+let n_check = t_close_n + 1u
+let n_final = t_close_n + 11u
 
 * each node is read against its final value, so the 7 digits of meas resolve the difference
 let dp_final = unset
 let holdp_final = unset
 let dn_final = unset
 let holdn_final = unset
-meas tran dp_final find v(dp) at=14.1u
-meas tran holdp_final find v(xdut.holdp) at=14.1u
-meas tran dn_final find v(dn) at=39.1u
-meas tran holdn_final find v(xdut.holdn) at=39.1u
+meas tran dp_final find v(dp) at=$&p_final
+meas tran holdp_final find v(xdut.holdp) at=$&p_final
+meas tran dn_final find v(dn) at=$&n_final
+meas tran holdn_final find v(xdut.holdn) at=$&n_final
 let dp_rel = v(dp) - dp_final
 let holdp_rel = v(xdut.holdp) - holdp_final
 let dn_rel = v(dn) - dn_final
@@ -33,14 +38,14 @@ let dn_check = unset
 let dn_end = unset
 let holdn_check = unset
 let holdn_end = unset
-meas tran dp_check find dp_rel at=4.1u
-meas tran dp_end find dp_rel at=14.1u
-meas tran holdp_check find holdp_rel at=4.1u
-meas tran holdp_end find holdp_rel at=14.1u
-meas tran dn_check find dn_rel at=29.1u
-meas tran dn_end find dn_rel at=39.1u
-meas tran holdn_check find holdn_rel at=29.1u
-meas tran holdn_end find holdn_rel at=39.1u
+meas tran dp_check find dp_rel at=$&p_check
+meas tran dp_end find dp_rel at=$&p_final
+meas tran holdp_check find holdp_rel at=$&p_check
+meas tran holdp_end find holdp_rel at=$&p_final
+meas tran dn_check find dn_rel at=$&n_check
+meas tran dn_end find dn_rel at=$&n_final
+meas tran holdn_check find holdn_rel at=$&n_check
+meas tran holdn_end find holdn_rel at=$&n_final
 
 let found = vector(12)
 let found[0] = dp_final

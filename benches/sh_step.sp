@@ -1,15 +1,16 @@
-gabdiv sample-and-hold step: held minus input at three levels, hold leakage and c_h
+* gabdiv sample-and-hold step: held minus input at three levels, hold leakage and C_H
 .include phases.sp
-
-.param vdd=3.3 vrefh=2.5 vrefl=0.5
 .param t_edge_in=5n
 
 Vsup vdd 0 {vdd}
 
-* division node at three levels, 200 pf behind 50 ohm
-Vlevel_lo level_lo 0 pwl(0 {vrefl} 3.1u {vrefl} {3.1u+t_edge_in} 1.15 5.4u 1.15 {5.4u+t_edge_in} {vrefl})
-Vlevel_mid level_mid 0 pwl(0 {vrefl} 3.1u {vrefl} {3.1u+t_edge_in} 1.5 5.4u 1.5 {5.4u+t_edge_in} {vrefl})
-Vlevel_hi level_hi 0 pwl(0 {vrefl} 3.1u {vrefl} {3.1u+t_edge_in} 1.93 5.4u 1.93 {5.4u+t_edge_in} {vrefl})
+* division node at three levels, 200 pF behind 50 ohm
+Vlevel_lo level_lo 0 pwl(0 {vrefl} {t_s2_on} {vrefl} {t_s2_on+t_edge_in} 1.15 {t_s3_on} 1.15
++ {t_s3_on+t_edge_in} {vrefl})
+Vlevel_mid level_mid 0 pwl(0 {vrefl} {t_s2_on} {vrefl} {t_s2_on+t_edge_in} 1.5 {t_s3_on} 1.5
++ {t_s3_on+t_edge_in} {vrefl})
+Vlevel_hi level_hi 0 pwl(0 {vrefl} {t_s2_on} {vrefl} {t_s2_on+t_edge_in} 1.93 {t_s3_on} 1.93
++ {t_s3_on+t_edge_in} {vrefl})
 Rsource_lo level_lo in_lo 50
 Rsource_mid level_mid in_mid 50
 Rsource_hi level_hi in_hi 50
@@ -17,10 +18,23 @@ Cnode_lo in_lo 0 200p
 Cnode_mid in_mid 0 200p
 Cnode_hi in_hi 0 200p
 
-* buffer gate and wire on each hold node
-Cgate_lo hold_lo 0 30f
-Cgate_mid hold_mid 0 30f
-Cgate_hi hold_hi 0 30f
+* each hold node drives its follower into the adc load
+* The follower's input charge changes as it settles after the bottom plate is grounded again, so a
+* fixed gate estimate here gave a held step of the wrong slope over the range.
+xbias_a vdd 0 ib_lo ib_mid gd_bias
+xbias_b vdd 0 ib_hi vdd gd_bias
+xbuf_lo vdd 0 ib_lo hold_lo out_lo out_lo gd_buf
+xbuf_mid vdd 0 ib_mid hold_mid out_mid out_mid gd_buf
+xbuf_hi vdd 0 ib_hi hold_hi out_hi out_hi gd_buf
+xcw_hold_lo hold_lo 0 cparasitic c=10f
+xcw_hold_mid hold_mid 0 cparasitic c=10f
+xcw_hold_hi hold_hi 0 cparasitic c=10f
+Cadc_lo out_lo 0 5p
+Cadc_mid out_mid 0 5p
+Cadc_hi out_hi 0 5p
+xcw_out_lo out_lo 0 cparasitic c=60f
+xcw_out_mid out_mid 0 cparasitic c=60f
+xcw_out_hi out_hi 0 cparasitic c=60f
 
 xsh_lo vdd 0 in_lo hold_lo sht_p shb_p gd_sh
 xsh_mid vdd 0 in_mid hold_mid sht_p shb_p gd_sh
@@ -34,23 +48,26 @@ Vch_hold ch_hold 0 dc 1.5 ac 1
 xsh_ch vdd 0 ch_in ch_hold ch_sht ch_shb gd_sh
 Btemp temp_c 0 v=temper
 
-* gmin of 1e-12 s at each junction reads as a 2 pa to 4 pa leak on hold in the transient, though
+* gmin of 1e-12 S at each junction reads as a 2 pA to 4 pA leak on hold in the transient, though
 * the dc current is far smaller, so it is lowered here.
-.options method=gear reltol=1e-4 gmin=1e-15
+.options gmin=1e-15
 
 .control
 set num_threads=1
 save in_lo in_mid in_hi hold_lo hold_mid hold_hi temp_c vch_hold#branch
 let unset = -1e9
 
-* hold capacitance at 1 mhz
+* hold capacitance at 1 MHz
 op
 set kelvin_value = "$&v(temp_c)"
 ac lin 1 1meg 1meg
 let ch_ac = imag(-i(vch_hold)) / (2 * pi * 1e6)
 set ch_value = "$&ch_ac"
 
-tran 1n 26.5u
+let t_stop = t_hold_p + 21.3u
+tran 1n $&t_stop
+let t_drift_from = t_hold_p + 1u
+let t_drift_to = t_hold_p + 21u
 let ch = $ch_value
 let kelvin = $kelvin_value + 273.15
 
@@ -73,20 +90,20 @@ let start_hi = unset
 let end_lo = unset
 let end_mid = unset
 let end_hi = unset
-meas tran sampled_lo find in_err_lo at=5.1u
-meas tran sampled_mid find in_err_mid at=5.1u
-meas tran sampled_hi find in_err_hi at=5.1u
-meas tran held_lo find err_lo at=7.2u
-meas tran held_mid find err_mid at=7.2u
-meas tran held_hi find err_hi at=7.2u
+meas tran sampled_lo find in_err_lo at=$&t_sample_p
+meas tran sampled_mid find in_err_mid at=$&t_sample_p
+meas tran sampled_hi find in_err_hi at=$&t_sample_p
+meas tran held_lo find err_lo at=$&t_read_p
+meas tran held_mid find err_mid at=$&t_read_p
+meas tran held_hi find err_hi at=$&t_read_p
 
 * drift over 20 us of hold with the input clamped
-meas tran start_lo find err_lo at=6.2u
-meas tran start_mid find err_mid at=6.2u
-meas tran start_hi find err_hi at=6.2u
-meas tran end_lo find err_lo at=26.2u
-meas tran end_mid find err_mid at=26.2u
-meas tran end_hi find err_hi at=26.2u
+meas tran start_lo find err_lo at=$&t_drift_from
+meas tran start_mid find err_mid at=$&t_drift_from
+meas tran start_hi find err_hi at=$&t_drift_from
+meas tran end_lo find err_lo at=$&t_drift_to
+meas tran end_mid find err_mid at=$&t_drift_to
+meas tran end_hi find err_hi at=$&t_drift_to
 
 let found = vector(15)
 let found[0] = held_lo
@@ -117,21 +134,31 @@ let dv_all[0] = dv_1v15_mv
 let dv_all[1] = dv_1v50_mv
 let dv_all[2] = dv_1v93_mv
 let step_spread_mv = vecmax(dv_all) - vecmin(dv_all)
+
+* hold leakage, positive into the hold node
+let leak_1v15_pa = (end_lo - start_lo) * ch / 20u * 1e12
+let leak_1v50_pa = (end_mid - start_mid) * ch / 20u * 1e12
+let leak_1v93_pa = (end_hi - start_hi) * ch / 20u * 1e12
 let leak_all = vector(3)
-let leak_all[0] = abs(end_lo - start_lo)
-let leak_all[1] = abs(end_mid - start_mid)
-let leak_all[2] = abs(end_hi - start_hi)
-let leak_pa = vecmax(leak_all) * ch / 20u * 1e12
+let leak_all[0] = abs(leak_1v15_pa)
+let leak_all[1] = abs(leak_1v50_pa)
+let leak_all[2] = abs(leak_1v93_pa)
+let leak_pa = vecmax(leak_all)
 let ch_pf = ch * 1e12
 let ktc_uv = sqrt(1.380649e-23 * kelvin / ch) * 1e6
+let hold_to_read_us = (t_read_p - t_hold_p) * 1e6
 
 echo "dv_1v15_mv = $&dv_1v15_mv"
 echo "dv_1v50_mv = $&dv_1v50_mv"
 echo "dv_1v93_mv = $&dv_1v93_mv"
 echo "step_spread_mv = $&step_spread_mv"
+echo "leak_1v15_pa = $&leak_1v15_pa"
+echo "leak_1v50_pa = $&leak_1v50_pa"
+echo "leak_1v93_pa = $&leak_1v93_pa"
 echo "leak_pa = $&leak_pa"
 echo "ch_pf = $&ch_pf"
 echo "ktc_uv = $&ktc_uv"
+echo "hold_to_read_us = $&hold_to_read_us"
 .endc
 
 .end

@@ -11,7 +11,7 @@
 * With every phase low the sensor pins and the hold nodes float, so the operating point holds
 * them at ground, where every ramp starts.
 .ic v(dp)=0 v(dn)=0 v(xdut.holdp)=0 v(xdut.holdn)=0
-.options method=gear reltol=1e-4 gmin=1e-15
+.options gmin=1e-15
 .control
 set num_threads=1
 save vdd xdut.xbias.nr vrefh#branch

@@ -1,7 +1,6 @@
-gabdiv trim array: capacitance at DP and DN for every sign-magnitude code
-
-.param vdd=3.3 vrefh=2.5 vrefl=0.5
-.param v_zero=1.4
+* gabdiv trim array: capacitance at DP and DN for every sign-magnitude code
+.include levels.sp
+.include trim_code.sp
 
 Vsup vdd 0 {vdd}
 
@@ -9,30 +8,10 @@ Vsup vdd 0 {vdd}
 Vdp dp 0 dc {v_zero} ac 1
 Vdn dn 0 dc {v_zero} ac 0
 
-* trim pins
-Vt0 t0_drv 0 0
-Vt1 t1_drv 0 0
-Vt2 t2_drv 0 0
-Vt3 t3_drv 0 0
-Vt4 t4_drv 0 0
-Vt5 t5_drv 0 0
-Vt6 t6_drv 0 0
-Rt0 t0_drv t0 50
-Rt1 t1_drv t1 50
-Rt2 t2_drv t2 50
-Rt3 t3_drv t3 50
-Rt4 t4_drv t4 50
-Rt5 t5_drv t5 50
-Rt6 t6_drv t6 50
-
 xtrim vdd 0 dp dn t0 t1 t2 t3 t4 t5 t6 gd_trim
 
 .control
 set num_threads=1
-save vdp#branch vdn#branch vdd
-op
-let v_high = v(vdd)
-set high = "$&v_high"
 set f_meas = 1e6
 shell rm -f trim_caps.txt
 
@@ -40,12 +19,9 @@ shell rm -f trim_caps.txt
 * loop indices are shell variables because every analysis makes a new plot
 foreach sign 0 1
   foreach magnitude 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
-    let level = $high * $sign
-    alter vt6 dc = $&level
-    foreach bit 0 1 2 3 4 5
-      let level = $high * (floor($magnitude / 2^$bit) % 2)
-      alter vt$bit dc = $&level
-    end
+    alterparam trim_sign = $sign
+    alterparam trim_mag = $magnitude
+    reset
 
     alter vdp acmag = 1
     alter vdn acmag = 0

@@ -4,7 +4,6 @@ the row's margin."""
 
 import csv
 import math
-import os
 import shutil
 import subprocess
 import sys
@@ -78,7 +77,8 @@ def judge(normal, tight, rows):
 
 
 def source_copy(folder, tighten=False):
-    """The project's sources in folder, with every deck's reltol ten times tighter if asked."""
+    """The project's sources in folder, with reltol ten times tighter in every configuration's
+    spice options if asked."""
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
@@ -93,25 +93,24 @@ def source_copy(folder, tighten=False):
     if not tighten:
         return folder
     changed = 0
-    for deck in (folder / "benches").glob("*.sp"):
-        text = deck.read_text()
+    for configuration in (folder / "signoff").glob("*.toml"):
+        text = configuration.read_text()
         if NORMAL in text:
-            deck.write_text(text.replace(NORMAL, TIGHT))
+            configuration.write_text(text.replace(NORMAL, TIGHT))
             changed += 1
     if not changed:
-        raise ConvergenceError("no deck sets %s" % NORMAL)
+        raise ConvergenceError("no configuration sets %s" % NORMAL)
     return folder
 
 
-def simulate(project, bench, reltol):
-    env = dict(os.environ, GABDIV_RELTOL=reltol)
+def simulate(project, bench):
     log = Path(project) / ("convergence_%s.log" % bench)
     with open(log, "w") as out:
         done = subprocess.run(["signoff", "sim", "signoff/gabdiv.toml", bench, "--corner", CORNER,
-                               "--samples", "0", "-j", "2"], cwd=project, env=env, stdout=out,
+                               "--samples", "0", "-j", "2"], cwd=project, stdout=out,
                               stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     if done.returncode != 0:
-        raise ConvergenceError("signoff sim %s at %s failed, see %s" % (bench, reltol, log))
+        raise ConvergenceError("signoff sim %s failed, see %s" % (bench, log))
     return read_values(Path(project) / "build" / "signoff" / ("gabdiv.sim." + bench) / "spec"
                        / "values.csv")
 
@@ -125,8 +124,8 @@ def main(benches):
     failed = 0
     for bench in benches:
         with ThreadPoolExecutor(max_workers=2) as pool:
-            normal_job = pool.submit(simulate, normal_copy, bench, "1e-4")
-            tight_job = pool.submit(simulate, tight_copy, bench, "1e-5")
+            normal_job = pool.submit(simulate, normal_copy, bench)
+            tight_job = pool.submit(simulate, tight_copy, bench)
             normal, tight = normal_job.result(), tight_job.result()
         for verdict in judge(normal, tight, rows):
             failed += not verdict["converged"]

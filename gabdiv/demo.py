@@ -1,42 +1,42 @@
-"""The channel at typical over a sensor sweep, with the equation beside it."""
+"""Table of the channel's held outputs at typical, with the equation beside them, from a track run."""
 
+import csv
 import math
-import os
 import sys
+from pathlib import Path
 
-from . import spice, track
+from . import track
 
-LIMIT_PF = 1000.0
-RANGE_PF = (50.0, 250.0)
+RUN = Path("build/demo/spec/track/tt")
+COLUMNS = ["c_dp_pf", "c_dn_pf", "v_p", "v_n", "ideal_p", "ideal_n"]
 
 
-def parse_value(text):
+class RunError(Exception):
+    pass
+
+
+def read_run(folder):
+    """Rows of track.csv and the node capacitance of nodecap.csv that the track bench leaves."""
+    folder = Path(folder)
+    rows, node = [], {}
     try:
-        value = float(text)
-    except ValueError:
-        raise ValueError("%r is not a number of pF" % text) from None
-    if not math.isfinite(value) or value <= 0:
-        raise ValueError("%r pF: a sensor capacitance must be above zero" % text)
-    if value > LIMIT_PF:
-        raise ValueError("%r pF: a sensor capacitance above 1 nF is refused" % text)
-    return value
-
-
-def parse_points(arguments):
-    """Sensor points given as C_D+,C_D- in pF; none gives the nine points of the track bench."""
-    if not arguments:
-        return list(track.SENSOR_POINTS), []
-    points, warnings = [], []
-    for argument in arguments:
-        parts = argument.split(",")
-        if len(parts) != 2:
-            raise ValueError("%r: give a point as C_D+,C_D- in pF, for example 50,250" % argument)
-        point = tuple(parse_value(part.strip()) for part in parts)
-        for value in point:
-            if not RANGE_PF[0] <= value <= RANGE_PF[1]:
-                warnings.append("%g pF is outside the specified 50 pF to 250 pF" % value)
-        points.append(point)
-    return points, warnings
+        with open(folder / "track.csv", newline="") as table:
+            for line in csv.DictReader(table):
+                values = {key: float(line[key]) for key in COLUMNS}
+                rows.append({"c_dp": values["c_dp_pf"], "c_dn": values["c_dn_pf"], "v_p": values["v_p"],
+                             "v_n": values["v_n"], "ideal_p": values["ideal_p"], "ideal_n": values["ideal_n"]})
+        with open(folder / "nodecap.csv", newline="") as table:
+            for line in csv.DictReader(table):
+                node[line["pin"]] = float(line["c_pf"]) * 1e-12
+    except OSError as error:
+        raise RunError("%s: %s" % (folder, error.strerror)) from None
+    except (KeyError, TypeError, ValueError):
+        raise RunError("%s: a column is missing or not a number" % folder) from None
+    if not rows or set(node) != set(track.PINS):
+        raise RunError("%s: no sensor point or no node capacitance" % folder)
+    if not all(math.isfinite(value) for row in rows for value in row.values()):
+        raise RunError("%s: a value is not finite" % folder)
+    return rows, node
 
 
 def table(rows):
@@ -55,25 +55,17 @@ def table(rows):
 
 
 def main(arguments):
+    folder = Path(arguments[0]) if arguments else RUN
     try:
-        points, warnings = parse_points(arguments)
-    except ValueError as error:
-        print("demo: %s" % error, file=sys.stderr)
-        return 2
-    for warning in warnings:
-        print("demo: warning: %s" % warning, file=sys.stderr)
-    corner = spice.Corner.typical(spice.ROOT / "build" / "demo")
-    try:
-        node, rows = track.sweep(corner, points, workers=track.jobs(os.cpu_count() or 1))
-    except spice.SimulationError as error:
+        rows, node = read_run(folder)
+    except RunError as error:
         print("demo: %s" % error, file=sys.stderr)
         return 1
     print("Gabdiv channel on transistors (schematic), tt, 3.3 V, 27 C, trim code 0")
     print("node capacitance: CREF %.3f pF, DP %.3f pF, DN %.3f pF"
           % (node["cref"] * 1e12, node["dp"] * 1e12, node["dn"] * 1e12))
     print(table(rows))
-    if len(rows) > 1:
-        print("worst |output - equation| %.3f mV" % (track.abs_error_max(rows) * 1e3))
+    print("worst |output - equation| %.3f mV" % (track.abs_error_max(rows) * 1e3))
     return 0
 
 

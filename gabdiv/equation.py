@@ -13,11 +13,6 @@ def held_voltage(c_ref, c_x, vrefh=VREFH, vrefl=VREFL):
     return (vrefh * c_ref + vrefl * c_x) / (c_ref + c_x)
 
 
-def slope(c_ref, c_x, vrefh=VREFH, vrefl=VREFL):
-    """dV/dC_x of the held voltage, in volts per farad."""
-    return (vrefl - vrefh) * c_ref / (c_ref + c_x) ** 2
-
-
 def ideal_outputs(c_dp, c_dn, node, vrefh=VREFH, vrefl=VREFL):
     """Ideal held V(D+) and V(D-) from the sensor values and the measured node capacitances.
 

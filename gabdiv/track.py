@@ -12,16 +12,7 @@ SENSOR_POINTS = [
     (50, 150), (250, 150), (150, 50), (150, 250),
 ]
 ZERO = (150, 150)
-# GABDIV_RELTOL tightens the tolerance for the convergence check
-OPTIONS = ".options method=gear reltol=%s rshunt=1e12" % os.environ.get(
-    "GABDIV_RELTOL", "1e-4")
-
-# each output is read 2 us into its hold, phase N starting at 8 us
-READ_P = 7.2e-6
-READ_N = 15.2e-6
-
-# zero-pressure level of the node-capacitance ramps, as set in its environment
-V_ZERO = 1.4
+PINS = ("cref", "dp", "dn")
 
 
 def jobs(default=2):
@@ -30,75 +21,54 @@ def jobs(default=2):
     return max(1, int(os.environ.get("GABDIV_JOBS", default)))
 
 
-def node_capacitance(corner, options=OPTIONS):
-    deck = spice.deck_text(corner, "gabdiv node capacitance", """
-.param v_zero=%g
-%s
-.tran 10n 6u
-.control
-set num_threads=1
-save vpin_cref#branch vpin_dp#branch vpin_dn#branch
-run
-meas tran q_cref integ i(vpin_cref) from=0.3u to=1.9u
-meas tran q_dp integ i(vpin_dp) from=2.3u to=3.9u
-meas tran q_dn integ i(vpin_dn) from=4.3u to=5.9u
-set numdgt=12
-let result_q_cref = q_cref
-let result_q_dp = q_dp
-let result_q_dn = q_dn
-print result_q_cref result_q_dp result_q_dn
-.endc
-""" % (V_ZERO, options), environment=("benches/nodecap.sp",))
-    result = spice.run(corner, "nodecap", deck, ["q_cref", "q_dp", "q_dn"])
-    return charge_to_capacitance(result, corner.vrefh, corner.vrefl, V_ZERO)
+def node_capacitance(corner):
+    """On-chip capacitance of each pin at the zero-pressure level, and the charge it takes from its
+    reset level to each level of its staircase."""
+    deck = spice.deck_text(corner, "gabdiv node capacitance", "nodecap.sp")
+    return node_from_results(spice.run(corner, "nodecap", deck, ["c_" + pin for pin in PINS]))
 
 
-def charge_to_capacitance(charges, vrefh, vrefl, v_zero):
-    """Pin capacitance from the charge its ramp source took: ngspice counts source current inward."""
-    node = {
-        "cref": -charges["q_cref"] / (v_zero - vrefh),
-        "dp": -charges["q_dp"] / (v_zero - vrefl),
-        "dn": -charges["q_dn"] / (v_zero - vrefl),
-    }
+def node_from_results(result):
+    node = {pin: result["c_" + pin] for pin in PINS}
     for pin, value in node.items():
         if not 0 < value < 100e-12:
             raise spice.SimulationError("node capacitance of %s is %.4g F, not plausible" % (pin, value))
-    return node
+    return node, node_charges(result)
 
 
-def point_deck(corner, c_dp, c_dn, trim_code=0, options=OPTIONS):
-    """One short cycle. The step is held to 10 ns: without that limit a trim point at ss_cold with
-    the drawn core extracted stopped at the sampling edge with 'timestep too small'."""
-    return spice.deck_text(corner, "gabdiv channel, C_D+ %g pF, C_D- %g pF" % (c_dp, c_dn), """
-.param short=1 cdp=%gp cdn=%gp trim_code=%d
-%s
-.tran 20n 15.3u 0 10n
-.control
-set num_threads=1
-save outp outn
-run
-%s
-%s
-set numdgt=12
-print result_vp result_vn
-.endc
-""" % (c_dp, c_dn, trim_code, options, spice.read_at("outp", "vp", READ_P),
-       spice.read_at("outn", "vn", READ_N)))
+def node_charges(result):
+    """{pin: [(volts, coulombs), ...]} in rising order of volts, the reset level at zero charge."""
+    charges = {}
+    for pin in PINS:
+        points = [(result.get("v_%s_reset" % pin), 0.0)]
+        level = 0
+        while "v_%s_%d" % (pin, level) in result:
+            points.append((result["v_%s_%d" % (pin, level)], result["q_%s_%d" % (pin, level)]))
+            level += 1
+        if level < 2 or "v_%s_reset" % pin not in result:
+            raise spice.SimulationError("the node charge of %s has %d levels" % (pin, level))
+        charges[pin] = sorted(points)
+    return charges
 
 
-def run_point(corner, c_dp, c_dn, trim_code=0, options=OPTIONS, tag=""):
+def point_deck(corner, c_dp, c_dn, trim_code=0):
+    return spice.deck_text(corner, "gabdiv channel, C_D+ %g pF, C_D- %g pF, trim %d" % (c_dp, c_dn, trim_code),
+                           "short_cycle.sp", {"cdp": "%gp" % c_dp, "cdn": "%gp" % c_dn, "trim_code": trim_code})
+
+
+def run_point(corner, c_dp, c_dn, trim_code=0, tag=""):
     name = "point_%g_%g_%d%s" % (c_dp, c_dn, trim_code, tag)
-    result = spice.run(corner, name, point_deck(corner, c_dp, c_dn, trim_code, options), ["vp", "vn"])
+    result = spice.run(corner, name, point_deck(corner, c_dp, c_dn, trim_code), ["vp", "vn"])
     return result["vp"], result["vn"]
 
 
-def sweep(corner, points=SENSOR_POINTS, options=OPTIONS, workers=None):
+def sweep(corner, points=SENSOR_POINTS, workers=None):
     """Node capacitance and every sensor point, in parallel runs of one thread each."""
     workers = workers or jobs()
     with ThreadPoolExecutor(max_workers=min(workers, len(points) + 1)) as pool:
-        node_job = pool.submit(node_capacitance, corner, options)
-        point_jobs = [pool.submit(run_point, corner, c_dp, c_dn, 0, options) for c_dp, c_dn in points]
-        node = node_job.result()
+        node_job = pool.submit(node_capacitance, corner)
+        point_jobs = [pool.submit(run_point, corner, c_dp, c_dn) for c_dp, c_dn in points]
+        node = node_job.result()[0]
         measured = [job.result() for job in point_jobs]
     rows = []
     for (c_dp, c_dn), (v_p, v_n) in zip(points, measured):
@@ -138,6 +108,10 @@ def main():
         for row in rows:
             table.write("%g,%g,%.9f,%.9f,%.9f,%.9f\n" % (row["c_dp"], row["c_dn"], row["v_p"],
                                                         row["v_n"], row["ideal_p"], row["ideal_n"]))
+    with open(corner.folder / "nodecap.csv", "w") as table:
+        table.write("pin,c_pf\n")
+        for pin in PINS:
+            table.write("%s,%.6f\n" % (pin, node[pin] * 1e12))
     print("abs_err_max_mv = %.4f" % (abs_error_max(rows) * 1e3))
     print("err_max_mv = %.4f" % (tracking_error_max(rows) * 1e3))
     print("dv_zero_mv = %.4f" % ((zero["v_n"] - zero["v_p"]) * 1e3))

@@ -69,8 +69,8 @@ def test_locked_rows_hold_the_binding_maxima():
     assert "buffer_pm" not in rows
 
 
-def test_tightened_copy_changes_every_deck_reltol(tmp_path):
+def test_tightened_copy_changes_every_configuration_reltol(tmp_path):
     copy = convergence.source_copy(tmp_path / "tight", tighten=True)
-    decks = [deck.read_text() for deck in (copy / "benches").glob("*.sp")]
-    assert not any(convergence.NORMAL in deck for deck in decks)
-    assert any(convergence.TIGHT in deck for deck in decks)
+    configurations = [path.read_text() for path in (copy / "signoff").glob("*.toml")]
+    assert not any(convergence.NORMAL in text for text in configurations)
+    assert 'options = "method=gear %s"' % convergence.TIGHT in (copy / "signoff" / "gabdiv.toml").read_text()

@@ -1,12 +1,11 @@
 import pytest
 
-from gabdiv.equation import held_voltage, ideal_outputs, slope
+from gabdiv.equation import held_voltage, ideal_outputs
 
 
 def test_known_answers():
     assert held_voltage(125e-12, 50e-12) == pytest.approx(1.9286, abs=1e-4)
     assert held_voltage(125e-12, 250e-12) == pytest.approx(1.1667, abs=1e-4)
-    assert slope(125e-12, 150e-12) * 1e-12 == pytest.approx(-3.306e-3, rel=1e-3)
 
 
 def test_references_enter_with_their_sign():

@@ -1,6 +1,6 @@
 import pytest
 
-from gabdiv import track
+from gabdiv import spice, track
 
 
 def row(c_dp, c_dn, error_p, error_n):
@@ -45,16 +45,38 @@ def test_no_points_fails():
         track.abs_error_max([])
 
 
-def test_node_capacitance_from_charge():
-    # CREF falls 1.1 V and its source takes back 1.65 pC: the pin holds 1.5 pF
-    node = track.charge_to_capacitance({"q_cref": 1.65e-12, "q_dp": -0.9e-12, "q_dn": -1.8e-12},
-                                       vrefh=2.5, vrefl=0.5, v_zero=1.4)
-    assert node["cref"] == pytest.approx(1.5e-12)
-    assert node["dp"] == pytest.approx(1.0e-12)
-    assert node["dn"] == pytest.approx(2.0e-12)
+def nodecap_results(c_dp=6e-12):
+    result = {"c_cref": 0.3e-12, "c_dp": c_dp, "c_dn": 6.1e-12,
+              "v_cref_reset": 2.5, "v_dp_reset": 0.5, "v_dn_reset": 0.5}
+    for pin, reset, capacitance in (("cref", 2.5, 0.3e-12), ("dp", 0.5, c_dp), ("dn", 0.5, 6.1e-12)):
+        for level, volts in enumerate([1.4, 1.2, 1.0, 1.6]):
+            result["v_%s_%d" % (pin, level)] = volts
+            result["q_%s_%d" % (pin, level)] = capacitance * (volts - reset)
+    return result
+
+
+def test_node_capacitance_and_charges():
+    node, charges = track.node_from_results(nodecap_results())
+    assert node == {"cref": 0.3e-12, "dp": 6e-12, "dn": 6.1e-12}
+    assert [volts for volts, _ in charges["dp"]] == [0.5, 1.0, 1.2, 1.4, 1.6]
+    assert charges["dp"][0] == (0.5, 0.0)
+    assert charges["dn"][-1][1] == pytest.approx(6.1e-12 * 1.1)
+    assert charges["cref"][-1] == (2.5, 0.0)
+    assert charges["cref"][0][1] == pytest.approx(-0.3e-12 * 1.5)
 
 
 def test_node_capacitance_of_wrong_sign_fails():
-    with pytest.raises(Exception):
-        track.charge_to_capacitance({"q_cref": -1.65e-12, "q_dp": -0.9e-12, "q_dn": -1.8e-12},
-                                    vrefh=2.5, vrefl=0.5, v_zero=1.4)
+    with pytest.raises(spice.SimulationError, match="not plausible"):
+        track.node_from_results(nodecap_results(c_dp=-6e-12))
+
+
+def test_node_charge_without_levels_fails():
+    result = nodecap_results()
+    for level in range(1, 4):
+        del result["v_dn_%d" % level]
+    with pytest.raises(spice.SimulationError, match="levels"):
+        track.node_from_results(result)
+    result = nodecap_results()
+    del result["v_cref_reset"]
+    with pytest.raises(spice.SimulationError):
+        track.node_from_results(result)
