@@ -2,16 +2,17 @@
 * The cell sits in the division state with S2 and S4 open while ideal sources ramp CREF, DP and DN
 * in turn from their reset levels to the zero-pressure level. The charge each source delivers over
 * its swing is the pin's on-chip capacitance, pads, diodes, hold capacitor and idle trim included.
-* Each pin then steps through six more levels, so its charge is known from 1.0 V to 2.2 V.
+* Each pin then steps down to 1.0 V, back to the zero-pressure level and up to 2.2 V, so its charge
+* is known over that range and the return to the zero-pressure level shows the error of the steps.
 .include levels.sp
 .options rshunt=1e12
 
 .param t_cref=0.5u t_dp=2.5u t_dn=4.5u t_ramp=1u
 .param t_stairs=6u t_level=0.8u t_step=0.3u
-.param v_1=1.2 v_2=1.0 v_3=1.6 v_4=1.8 v_5=2.0 v_6=2.2
-.param t_cref_stairs={t_stairs} t_dp_stairs={t_stairs+6*t_level} t_dn_stairs={t_stairs+12*t_level}
+.param v_1=1.2 v_2=1.0 v_3={v_zero} v_4=1.6 v_5=1.8 v_6=2.0 v_7=2.2
+.param t_cref_stairs={t_stairs} t_dp_stairs={t_stairs+7*t_level} t_dn_stairs={t_stairs+14*t_level}
 .csparam t_cref_stairs={t_cref_stairs} t_dp_stairs={t_dp_stairs} t_dn_stairs={t_dn_stairs}
-.csparam t_level={t_level} t_end={t_stairs+18*t_level}
+.csparam t_level={t_level} t_end={t_stairs+21*t_level}
 
 * supply and references
 Vsup vdd_drv 0 {vdd}
@@ -58,19 +59,22 @@ Vpin_cref cref 0 pwl(0 {vrefh} {t_cref} {vrefh} {t_cref+t_ramp} {v_zero} {t_cref
 + {t_cref_stairs+2*t_level+t_step} {v_3} {t_cref_stairs+3*t_level} {v_3}
 + {t_cref_stairs+3*t_level+t_step} {v_4} {t_cref_stairs+4*t_level} {v_4}
 + {t_cref_stairs+4*t_level+t_step} {v_5} {t_cref_stairs+5*t_level} {v_5}
-+ {t_cref_stairs+5*t_level+t_step} {v_6})
++ {t_cref_stairs+5*t_level+t_step} {v_6} {t_cref_stairs+6*t_level} {v_6}
++ {t_cref_stairs+6*t_level+t_step} {v_7})
 Vpin_dp dp 0 pwl(0 {vrefl} {t_dp} {vrefl} {t_dp+t_ramp} {v_zero} {t_dp_stairs} {v_zero}
 + {t_dp_stairs+t_step} {v_1} {t_dp_stairs+1*t_level} {v_1} {t_dp_stairs+1*t_level+t_step} {v_2}
 + {t_dp_stairs+2*t_level} {v_2} {t_dp_stairs+2*t_level+t_step} {v_3} {t_dp_stairs+3*t_level} {v_3}
 + {t_dp_stairs+3*t_level+t_step} {v_4} {t_dp_stairs+4*t_level} {v_4}
 + {t_dp_stairs+4*t_level+t_step} {v_5} {t_dp_stairs+5*t_level} {v_5}
-+ {t_dp_stairs+5*t_level+t_step} {v_6})
++ {t_dp_stairs+5*t_level+t_step} {v_6} {t_dp_stairs+6*t_level} {v_6}
++ {t_dp_stairs+6*t_level+t_step} {v_7})
 Vpin_dn dn 0 pwl(0 {vrefl} {t_dn} {vrefl} {t_dn+t_ramp} {v_zero} {t_dn_stairs} {v_zero}
 + {t_dn_stairs+t_step} {v_1} {t_dn_stairs+1*t_level} {v_1} {t_dn_stairs+1*t_level+t_step} {v_2}
 + {t_dn_stairs+2*t_level} {v_2} {t_dn_stairs+2*t_level+t_step} {v_3} {t_dn_stairs+3*t_level} {v_3}
 + {t_dn_stairs+3*t_level+t_step} {v_4} {t_dn_stairs+4*t_level} {v_4}
 + {t_dn_stairs+4*t_level+t_step} {v_5} {t_dn_stairs+5*t_level} {v_5}
-+ {t_dn_stairs+5*t_level+t_step} {v_6})
++ {t_dn_stairs+5*t_level+t_step} {v_6} {t_dn_stairs+6*t_level} {v_6}
++ {t_dn_stairs+6*t_level+t_step} {v_7})
 
 * adc inputs
 Cadc_p outp 0 5p
@@ -79,7 +83,7 @@ Cadc_n outn 0 5p
 xdut vdd 0 vrefh vrefl cref dp dn s1 s2 s3 s4 s5 sht_p sht_n shb_p shb_n
 + t0 t1 t2 t3 t4 t5 t6 outp outn gabdiv
 
-.tran 10n {t_stairs+18*t_level}
+.tran 10n {t_stairs+21*t_level}
 
 .control
 set num_threads=1
@@ -138,10 +142,12 @@ print result_q_cref_0 result_q_dp_0 result_q_dn_0
 print result_v_cref_0 result_v_dp_0 result_v_dn_0
 
 * charge into each pin from its reset level, at the end of every step of its staircase
+* Level 3 is the zero-pressure level again, and its charge less that of the ramp is the error of
+* the steps.
 foreach pin cref dp dn
   let charge = result_q_{$pin}_0
   let t_start = t_{$pin}_stairs - 50n
-  foreach level 1 2 3 4 5 6
+  foreach level 1 2 3 4 5 6 7
     let t_from = t_start + ($level - 1)*t_level
     let t_to = t_from + t_level
     let step = unset
@@ -156,6 +162,8 @@ foreach pin cref dp dn
     let result_v_{$pin}_$level = v_level
     print result_q_{$pin}_$level result_v_{$pin}_$level
   end
+  let result_closure_{$pin} = result_q_{$pin}_3 - result_q_{$pin}_0
+  print result_closure_{$pin}
 end
 
 if $failed > 0

@@ -32,7 +32,7 @@ schematics with estimated wire loads.
      - A dummy on HOLD takes its whole charge from the floating hold node and adds about 1.2 fC/V.
      - degrades tracking margin
      - No dummy on HOLD, and Wp/Wn of the track switch chosen for the flattest held charge.
-     - The sh_step bench (`make review-runs`, outside CI) spreads held minus input by 0.015, 0.038 and 0.008 mV over 1.15 V to 1.93 V at tt, ss_cold and ff_hot.
+     - The sh_step bench (`make review-runs`, outside CI), with each hold node driving its follower, spreads held minus input by 0.077, 0.044 and 0.100 mV over 1.15 V to 1.93 V at tt, ss_cold and ff_hot, under the 0.3 mV budget. Wp/Wn was chosen with a 30 fF gate estimate in place of the follower and was not chosen again.
    * - DR4
      - About 230 channel cycles per CI run at tight tolerances exceed the 30 minute aim.
      - degrades CI

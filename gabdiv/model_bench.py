@@ -110,7 +110,7 @@ def main():
         buffer_job = pool.submit(block_run, corner, "buf_ac", "buf_ac.sp", BUFFER)
         noise_job = pool.submit(block_run, corner, "noise", "noise.sp", NOISE)
         trim_job = pool.submit(trim_caps, corner)
-        node, node_charge = node_job.result()
+        node, node_charge, closure = node_job.result()
         closing, hold, buffer, noise = (closing_job.result(), hold_job.result(), buffer_job.result(),
                                         noise_job.result())
         found = parameters(corner, node_charge, closing, hold, buffer, noise, trim_job.result())
@@ -136,6 +136,8 @@ def main():
     print("cnode_cref_pf = %.4f" % (node["cref"] * 1e12))
     print("cnode_dp_pf = %.4f" % (node["dp"] * 1e12))
     print("cnode_dn_pf = %.4f" % (node["dn"] * 1e12))
+    for pin in track.PINS:
+        print("nodecap_closure_%s_fc = %.4f" % (pin, closure[pin] * 1e15))
     for name in CLOSING:
         print("%s = %.4f" % (name, closing[name]))
     for name in HOLD:

@@ -29,24 +29,32 @@ def node_capacitance(corner):
 
 
 def node_from_results(result):
+    """Capacitance at the zero-pressure level, the charge curve of each pin, and the error with
+    which each pin's steps return to the zero-pressure level, in coulombs."""
     node = {pin: result["c_" + pin] for pin in PINS}
     for pin, value in node.items():
         if not 0 < value < 100e-12:
             raise spice.SimulationError("node capacitance of %s is %.4g F, not plausible" % (pin, value))
-    return node, node_charges(result)
+    closure = {pin: result.get("closure_" + pin) for pin in PINS}
+    if None in closure.values():
+        raise spice.SimulationError("the node-capacitance run printed no closure of its steps")
+    return node, node_charges(result), closure
 
 
 def node_charges(result):
-    """{pin: [(volts, coulombs), ...]} in rising order of volts, the reset level at zero charge."""
+    """{pin: [(volts, coulombs), ...]} in rising order of volts, the reset level at zero charge. A
+    level that is visited again keeps the charge of its first visit."""
     charges = {}
     for pin in PINS:
         points = [(result.get("v_%s_reset" % pin), 0.0)]
         level = 0
         while "v_%s_%d" % (pin, level) in result:
-            points.append((result["v_%s_%d" % (pin, level)], result["q_%s_%d" % (pin, level)]))
+            volts = result["v_%s_%d" % (pin, level)]
+            if all(abs(volts - seen) > 1e-3 for seen, _ in points[1:]):
+                points.append((volts, result["q_%s_%d" % (pin, level)]))
             level += 1
-        if level < 2 or "v_%s_reset" % pin not in result:
-            raise spice.SimulationError("the node charge of %s has %d levels" % (pin, level))
+        if len(points) < 3 or points[0][0] is None:
+            raise spice.SimulationError("the node charge of %s has %d levels" % (pin, len(points) - 1))
         charges[pin] = sorted(points)
     return charges
 

@@ -49,15 +49,19 @@ def nodecap_results(c_dp=6e-12):
     result = {"c_cref": 0.3e-12, "c_dp": c_dp, "c_dn": 6.1e-12,
               "v_cref_reset": 2.5, "v_dp_reset": 0.5, "v_dn_reset": 0.5}
     for pin, reset, capacitance in (("cref", 2.5, 0.3e-12), ("dp", 0.5, c_dp), ("dn", 0.5, 6.1e-12)):
-        for level, volts in enumerate([1.4, 1.2, 1.0, 1.6]):
+        for level, volts in enumerate([1.4, 1.2, 1.0, 1.4, 1.6]):
             result["v_%s_%d" % (pin, level)] = volts
-            result["q_%s_%d" % (pin, level)] = capacitance * (volts - reset)
+            result["q_%s_%d" % (pin, level)] = capacitance * (volts - reset) + (2e-15 if level == 3 else 0)
+        result["closure_" + pin] = 2e-15
     return result
 
 
 def test_node_capacitance_and_charges():
-    node, charges = track.node_from_results(nodecap_results())
+    node, charges, closure = track.node_from_results(nodecap_results())
     assert node == {"cref": 0.3e-12, "dp": 6e-12, "dn": 6.1e-12}
+    assert closure["dn"] == 2e-15
+    # the second visit of 1.4 V is dropped
+    assert charges["dp"][3] == (1.4, pytest.approx(6e-12 * 0.9))
     assert [volts for volts, _ in charges["dp"]] == [0.5, 1.0, 1.2, 1.4, 1.6]
     assert charges["dp"][0] == (0.5, 0.0)
     assert charges["dn"][-1][1] == pytest.approx(6.1e-12 * 1.1)
@@ -72,11 +76,15 @@ def test_node_capacitance_of_wrong_sign_fails():
 
 def test_node_charge_without_levels_fails():
     result = nodecap_results()
-    for level in range(1, 4):
+    for level in range(1, 5):
         del result["v_dn_%d" % level]
     with pytest.raises(spice.SimulationError, match="levels"):
         track.node_from_results(result)
     result = nodecap_results()
     del result["v_cref_reset"]
     with pytest.raises(spice.SimulationError):
+        track.node_from_results(result)
+    result = nodecap_results()
+    del result["closure_dp"]
+    with pytest.raises(spice.SimulationError, match="closure"):
         track.node_from_results(result)

@@ -13,9 +13,10 @@ charge that the gate releases when SHT opens leaves mostly into the heavy IN nod
 HOLD stays on it after SHB grounds the bottom plate again, because HOLD is isolated. For that reason
 HOLD has no dummy switch. The signal-dependent part is set by the ratio of the gate's two devices,
 and 1.5 µm/0.45 µm (NMOS) with 1 µm/0.4 µm (PMOS) gave the flattest held error over 1.15 V to 1.93 V
-at all three corners. A wider NMOS makes the held error fall with the input, and a wider PMOS makes
-it rise. In the sweep (Wn from 0.5 µm to 2 µm, Wp from 0.5 µm to 4 µm) only Wp/Wn of 6 and more
-exceeded the budget at tt.
+at all three corners in a sweep with a 30 fF estimate on HOLD. A wider NMOS makes the held error
+fall with the input, and a wider PMOS makes it rise. In that sweep (Wn from 0.5 µm to 2 µm, Wp from
+0.5 µm to 4 µm) only Wp/Wn of 6 and more exceeded the budget at tt. With the follower on HOLD in
+place of the estimate the error rises with the input at 1 µm (see Held step with a gate estimate).
 
 | port | dir | description |
 |---|---|---|
@@ -33,15 +34,17 @@ of reverse gate drive.
 ## Testbench
 
 The sh_step bench runs three copies of the cell in one transient, with IN at 1.15 V, 1.5 V and
-1.93 V. Each input is an ideal source behind 50 Ω with 200 pF on IN, steps from Vrefl at 3.1 µs and
-returns to Vrefl at 5.4 µs. SHT and SHB come from the phase-P clocks of the timing file (5 ns edges
-through 50 Ω). HOLD carries 30 fF for the buffer gate and its wire.
+1.93 V. Each input is an ideal source behind 50 Ω with 200 pF on IN, steps from Vrefl when S2
+closes and returns to Vrefl when S3 closes again. SHT and SHB come from the phase-P clocks of the
+timing file (5 ns edges through 50 Ω). Each HOLD drives a gd_buf follower, biased by a gd_bias
+output, into the 5 pF ADC load, with the wire estimates of the top cell.
 
 | figure | definition |
 |---|---|
 | dv_1v15_mv, dv_1v50_mv, dv_1v93_mv | V(HOLD) 2 µs into the hold minus V(IN) at the falling edge of SHB |
 | step_spread_mv | largest minus smallest of the three |
-| leak_pa | worst drift of HOLD from 1 µs to 21 µs of hold, with IN at Vrefl, times C_H |
+| leak_1v15_pa, leak_1v50_pa, leak_1v93_pa | drift of HOLD from 1 µs to 21 µs of hold, with IN at Vrefl, times C_H, positive into HOLD |
+| leak_pa | the largest of their magnitudes |
 | ch_pf | C_H measured at HOLD by an ac run on a fourth copy in hold |
 | ktc_uv | √(kT/C_H) at the corner temperature |
 
@@ -49,19 +52,21 @@ The bench stops without printing figures when any measure finds nothing.
 
 ## Results
 
-Schematic, no mismatch.
+Schematic, no mismatch, from `signoff sim signoff/gabdiv.toml sh_step --corner tt,ss_cold,ff_hot
+-j 3` on 22 Dec 2026.
 
 | corner | dv_1v15_mv | dv_1v50_mv | dv_1v93_mv | step_spread_mv | leak_pa | ch_pf | ktc_uv |
 |---|---|---|---|---|---|---|---|
-| tt | 0.2137 | 0.2077 | 0.1984 | 0.0153 | 0.010 | 5.002 | 28.8 |
-| ss_cold | 0.1869 | 0.1729 | 0.1488 | 0.0381 | 0.002 | 5.500 | 26.2 |
-| ff_hot | 0.2931 | 0.2967 | 0.3015 | 0.0084 | 0.970 | 4.504 | 32.4 |
+| tt | 0.1707 | 0.1940 | 0.2473 | 0.0766 | 0.015 | 5.002 | 28.8 |
+| ss_cold | 0.1568 | 0.1690 | 0.2010 | 0.0442 | 0.004 | 5.500 | 26.2 |
+| ff_hot | 0.2080 | 0.2423 | 0.3081 | 0.1000 | 0.968 | 4.504 | 32.4 |
 
-The common offset of about 0.2 mV to 0.3 mV comes from the bottom switch and does not depend on the
-signal. The leakage at ff_hot is largest with HOLD at 1.15 V, where the PMOS gate is furthest above
+The common offset of about 0.2 mV comes from the bottom switch. The part that rises with the input
+comes from the follower's input charge, which settles after the bottom plate is grounded again (see
+Held step with a gate estimate). The spread stays under the 0.3 mV budget at every corner. The leakage at ff_hot is largest with HOLD at 1.15 V, where the PMOS gate is furthest above
 HOLD (see Hold leakage). A run at ss_cold with reltol = 1e-5 moved step_spread_mv by 3 µV, a tenth
-of the margin being 26 µV. A manual run of the fast and hot crossing at 3.3 V gave a spread of 0.016
-mV and 0.44 pA.
+of the margin being 26 µV, and a manual run of the fast and hot crossing at 3.3 V gave a spread of
+0.016 mV and 0.44 pA. Both were made with the gate estimate on HOLD and were not repeated.
 
 ## Hold leakage
 
@@ -122,3 +127,18 @@ directly in the first sh_step run at tt had a resolution of 1 µV and leak_pa ca
 **Figures lost between plots.** In the first version of the bench, the op and ac runs for C_H came
 after the transient and made new plots, so the figures that combined both came out empty. The op
 and ac now run first and pass C_H and the temperature on as shell variables.
+
+**Held step with a gate estimate.** The bench first loaded HOLD with 30 fF for the buffer gate and
+its wire. Its held step fell from 0.214 mV at 1.15 V to 0.198 mV at 1.93 V at tt, while the
+channel's own hold nodes rose from 0.145 mV at 1.154 V to 0.215 mV at 1.868 V. With the step taken
+from that bench, the channel model missed the transistors' dV by 0.110 mV at (250, 50) pF. Reading
+the channel at instants around the sampling edges showed why. When SHB grounds the bottom plate
+again, the plate has floated to about −42 mV, and HOLD follows it less the share of the charge that
+sits on HOLD's own load. That load is about 116 fF, and most of it is the follower's input, whose
+charge changes as the follower settles. Each HOLD now drives a gd_buf follower into its ADC load, as
+in the top cell. The held step then rises with the input as it does in the channel, and the model
+meets the transistors' dV within 0.030 mV at tt. A floating 384 pF input in place of the 50 Ω
+source did not change the step. With the follower on HOLD, a narrower PMOS gives a flatter step at tt (spread 0.031 mV
+with 0.6 µm, 0.077 mV with 1 µm, 0.128 mV with 1.5 µm, manual runs of the bench with the PMOS width
+changed). The 1 µm device was kept, because the tracking row holds with a wide margin and a
+narrower PMOS raises the on-resistance at the top of the range, and the width was not chosen again.

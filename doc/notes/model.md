@@ -1,0 +1,64 @@
+# Channel model
+
+gabdiv/model.py follows one side of the channel through its cycle. Charge is conserved on the
+joined node from the moment S1 and S3 (S5) open until the end of the division, so the divided
+voltage V is the root of
+
+    C_ref (V − Vrefh) + Q_R(V) + C_X (V − Vrefl) + Q_X(V) + q_close(V) − q_S1 − q_S3 = 0
+
+where C_X = C_D + C_DP + C_trim(code) − C_trim(0), Q_R and Q_X are the on-chip charges of the CREF
+and sensor pins from their reset levels, q_close is the charge that S2 (S4) takes from the joined
+node as it closes, and q_S1 and q_S3 (q_S5) are the residues that the openings leave on each side.
+The held voltage is V plus the S/H step at V, the hold leakage adds I_leak t/C_H until the output
+is read 2 µs into the hold, and the follower gives
+
+    V_out = A0 / (1 + A0) · (V_in + V_os + (V_in − 1.5 V) / CMRR)
+
+The noise of each output is √(kT/C_H + v_buffer²). Each term is one function of model.py, and no
+constant in it is fitted.
+
+## Parameters
+
+The bench `model` (gabdiv/model_bench.py) runs each block at the corner it is given, through the
+same corner header and netlists as every other bench, and writes model_parameters.json into its
+run folder.
+
+| parameter | block run | bench file |
+|---|---|---|
+| Q_R(V), Q_X(V) from 1.0 V to 2.2 V, and C_node at 1.4 V | top cell in the division state, each pin stepped by an ideal source | benches/nodecap.sp |
+| q_close of S2 and S4 at 1.15 V, 1.5 V and 1.93 V, and q_S1, q_S3, q_S5 | gd_switches | benches/closing.sp |
+| S/H step at 1.15 V, 1.5 V and 1.93 V, hold leakage, C_H | gd_sh driving its follower | benches/sh_step.sp |
+| A0, CMRR, follower error at 1.15 V, 1.5 V and 1.93 V | gd_buf with gd_bias | benches/buf_ac.sp |
+| buffer output noise | gd_buf with gd_bias | benches/noise.sp |
+| C_trim(code) at DP and DN for every code | gd_trim | benches/trim_dnl.sp |
+
+Curves between measured points are straight lines (node charge, leakage) or the parabola through
+the three points (closing charge, S/H step). V_os is the offset that reproduces the follower error
+at 1.5 V, and the errors at 1.15 V and 1.93 V are left as a check of the follower equation. The
+bench then runs the channel on transistors at (50, 250), (100, 200), (150, 150), (200, 100) and
+(250, 50) pF and prints model.dev_max_mv, the worst |ΔV model − ΔV transistors|, and
+out_dev_max_mv, the worst difference of either output.
+
+## Agreement
+
+AGREEMENT
+
+## Design notes
+
+**S/H step from a gate estimate.** The first model missed the transistors' ΔV by 0.110 mV at
+(250, 50) pF and each output by up to 0.071 mV, with an error that fell as the divided voltage
+rose. Reading the channel around the sampling edges showed that the held step rises with the input
+in the channel but fell in the sh_step bench, whose hold node carried a 30 fF estimate in place of
+the follower (gd_sh notes, Held step with a gate estimate). With the follower on each hold node the
+model met ΔV within 0.030 mV at tt.
+
+**Node charge over the range.** The sensor pin's capacitance is not constant over the range. A
+small-signal run of the division state at tt (manual, with the extracted gd_switches and gd_trim)
+gave 5.896 pF at 1.1 V and 5.921 pF from 1.5 V to 1.9 V. The node-capacitance bench therefore steps
+each pin through six more levels from 1.0 V to 2.2 V, and the model integrates the charge along
+them. At (50, 250) pF that lowers V(D+) by 0.071 mV against a constant capacitance taken at 1.4 V.
+The steps first went from 1.4 V down to 1.0 V and then straight up to 1.6 V, and the step from
+1.4 V to 1.6 V read 5.940 pF against 5.921 pF. They now return to 1.4 V before going up, and every
+step agrees with the small-signal run within 0.008 pF. The charge on return to 1.4 V differs from
+that of the first ramp by 0.9 fC on DP and DN (printed as nodecap_closure_dp_fc), 0.01 % of the
+swing.
