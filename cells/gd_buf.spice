@@ -1,41 +1,28 @@
 .subckt gd_buf VDD VSS IB INP INN OUT
 
 * bias from the 5 uA sink on IB
-* 2 fingers: 5 uA diode, the unit of every pmos below it
-xmpb IB IB VDD VDD sg13_hv_pmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-* 2 fingers: 5 uA into xmnb
-xmpbn vbn IB VDD VDD sg13_hv_pmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-* 5 uA unit of the folding sinks, vdsat about 0.3 V
-xmnb vbn vbn VSS VSS sg13_hv_nmos w=3u l=4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-* 2 fingers: 5 uA into xmnc
-xmpbc vcn IB VDD VDD sg13_hv_pmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-* weak diode: puts the folding nodes about 80 mV above the sinks' vdsat
-xmnc vcn vcn VSS VSS sg13_hv_nmos w=0.5u l=2.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* 5 uA, same as xmnb
-xmnbp vcp vbn VSS VSS sg13_hv_nmos w=3u l=4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-* weak diode: vcp 1.8 V below VDD keeps the top sources 0.16 V clear of vdsat
-xmpc vcp vcp VDD VDD sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmpb IB IB VDD VDD sg13_hv_pmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ 5 uA diode, the unit of every pmos below
+xmpbn vbn IB VDD VDD sg13_hv_pmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ 5 uA into xmnb
+xmnb vbn vbn VSS VSS sg13_hv_nmos w=3u l=4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ 5 uA unit of the folding sinks, vdsat about 0.3 V
+xmpbc vcn IB VDD VDD sg13_hv_pmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ 5 uA into xmnc
+xmnc vcn vcn VSS VSS sg13_hv_nmos w=0.5u l=2.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak diode, folding nodes about 80 mV above the sinks' vdsat
+xmnbp vcp vbn VSS VSS sg13_hv_nmos w=3u l=4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ 5 uA, same as xmnb
+xmpc vcp vcp VDD VDD sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak diode, vcp 1.8 V below VDD keeps the top sources 0.16 V clear of vdsat
 
 * input pair
-* 8 fingers: 20 uA tail, ratio 4 to xmpb, vdsat 0.2 V
-xmt tail IB VDD VDD sg13_hv_pmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
-* 10 fingers of 10 um: vsg 0.69 V at 1.93 V input at ss_cold, bulk on the source
-xmi1 f1 INP tail tail sg13_hv_pmos w=100u l=0.5u ng=10 as=22p ad=19p ps=124.4u pd=103.8u
-xmi2 f2 INN tail tail sg13_hv_pmos w=100u l=0.5u ng=10 as=22p ad=19p ps=124.4u pd=103.8u
+xmt tail IB VDD VDD sg13_hv_pmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u $ 20 uA tail, ratio 4 to xmpb, vdsat 0.2 V
+xmi1 f1 INP tail tail sg13_hv_pmos w=100u l=0.5u ng=10 as=22p ad=19p ps=124.4u pd=103.8u $ vsg 0.69 V at 1.93 V input at ss_cold, bulk on the source
+xmi2 f2 INN tail tail sg13_hv_pmos w=100u l=0.5u ng=10 as=22p ad=19p ps=124.4u pd=103.8u $ vsg 0.69 V at 1.93 V input at ss_cold, bulk on the source
 
 * folding sinks and cascodes
-* 3 fingers: 15 uA, ratio 3 to xmnb, long and narrow for low noise
-xmn5 f1 vbn VSS VSS sg13_hv_nmos w=9u l=4u ng=3 as=2.16p ad=2.16p ps=13.44u pd=13.44u
-xmn6 f2 vbn VSS VSS sg13_hv_nmos w=9u l=4u ng=3 as=2.16p ad=2.16p ps=13.44u pd=13.44u
-* 5 uA cascodes, vdsat 0.17 V for the 0.5 V output floor
-xmn7 mir vcn f1 VSS sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmn8 OUT vcn f2 VSS sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmn5 f1 vbn VSS VSS sg13_hv_nmos w=9u l=4u ng=3 as=2.16p ad=2.16p ps=13.44u pd=13.44u $ 15 uA, ratio 3 to xmnb, long and narrow for low noise
+xmn6 f2 vbn VSS VSS sg13_hv_nmos w=9u l=4u ng=3 as=2.16p ad=2.16p ps=13.44u pd=13.44u $ 15 uA, ratio 3 to xmnb, long and narrow for low noise
+xmn7 mir vcn f1 VSS sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 5 uA cascode, vdsat 0.17 V for the 0.5 V output floor
+xmn8 OUT vcn f2 VSS sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 5 uA cascode, vdsat 0.17 V for the 0.5 V output floor
 
 * output mirror, low-voltage cascode
-* 5 uA at vdsat 0.5 V: low gm, so they add little noise
-xmp9 a1 mir VDD VDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmp10 a2 mir VDD VDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* 2 fingers: 5 uA cascodes, vdsat 0.17 V
-xmp11 mir vcp a1 VDD sg13_hv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-xmp12 OUT vcp a2 VDD sg13_hv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xmp9 a1 mir VDD VDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 5 uA at vdsat 0.5 V, low gm adds little noise
+xmp10 a2 mir VDD VDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 5 uA at vdsat 0.5 V, low gm adds little noise
+xmp11 mir vcp a1 VDD sg13_hv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ 5 uA cascode, vdsat 0.17 V
+xmp12 OUT vcp a2 VDD sg13_hv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ 5 uA cascode, vdsat 0.17 V
 .ends gd_buf

@@ -431,9 +431,9 @@ TRIM_PRING_BOTTOM = -74.0
 TRIM_RING_X = 206.0
 TRIM_FANOUT = (-23.0, -25.4, -27.8)
 
-TRIM_A_TRACKS = ("bot", "dp", "vss", "x", "enb", "en")
-TRIM_C_TRACKS = ("bot", "dp", "vdd", "enb", "en")
-TRIM_B_SIGN, TRIM_B_MIDDLE, TRIM_B_EN, TRIM_B_ENB = 6, 7, 8, 9
+TRIM_A_TRACKS = ("bottom", "dp", "vss", "series", "enable_bar", "enable")
+TRIM_C_TRACKS = ("bottom", "dp", "vdd", "enable_bar", "enable")
+TRIM_B_SIGN, TRIM_B_MIDDLE, TRIM_B_ENABLE, TRIM_B_ENABLE_BAR = 6, 7, 8, 9
 
 
 def trim_a_track(name):
@@ -450,14 +450,14 @@ def trim_b_track(level):
 
 # slices of the DP half, left to right: bit 5, bit 4, then the centre lines in their order
 TRIM_SLICE_BITS = (5, 4) + TRIM_CENTRE_BITS
-TRIM_BOT_X = 1.9
-TRIM_EN_X = 13.8
-TRIM_ENB_X = 4.8
+TRIM_BOTTOM_X = 1.9
+TRIM_ENABLE_X = 13.8
+TRIM_ENABLE_BAR_X = 4.8
 TRIM_T6_X = -9.0
 
 
 def trim_slice_x(place):
-    return trim_channel(4) - 56 + 16 * place - TRIM_BOT_X
+    return trim_channel(4) - 56 + 16 * place - TRIM_BOTTOM_X
 
 
 class TrimHalf(Mirror):
@@ -588,7 +588,7 @@ def trim_array(half):
 
     # fan-out without crossings: left movers jog from the leftmost down, right movers from the rightmost down
     sources = {5: trim_channel(1), 4: trim_channel(3), **TRIM_CENTRE_LINES}
-    targets = {bit: trim_slice_x(place) + TRIM_BOT_X for place, bit in enumerate(TRIM_SLICE_BITS)}
+    targets = {bit: trim_slice_x(place) + TRIM_BOTTOM_X for place, bit in enumerate(TRIM_SLICE_BITS)}
     left_movers = sorted((bit for bit in sources if targets[bit] < sources[bit]), key=lambda bit: sources[bit])
     right_movers = sorted((bit for bit in sources if targets[bit] >= sources[bit]), key=lambda bit: -sources[bit])
     for movers in (left_movers, right_movers):
@@ -596,7 +596,7 @@ def trim_array(half):
             y = TRIM_FANOUT[level]
             half.vline("metal3", sources[bit], low, y, TRIM_LINE_W)
             half.hline("metal3", y, sources[bit], targets[bit], TRIM_LINE_W)
-            half.vline("metal3", targets[bit], y, trim_a_track("bot"), TRIM_LINE_W)
+            half.vline("metal3", targets[bit], y, trim_a_track("bottom"), TRIM_LINE_W)
 
 
 def trim_device(half, pcell, width, length, column_x, top=None, bottom=None):
@@ -650,51 +650,51 @@ def trim_slice(half, place):
 
     # zone A
     trim_n_stub(half, ground_switch[0], ground_switch, trim_a_track("vss"))
-    trim_n_stub(half, ground_switch[1], ground_switch, trim_a_track("bot"))
-    trim_n_stub(half, gate_n[0], gate_n, trim_a_track("bot"))
+    trim_n_stub(half, ground_switch[1], ground_switch, trim_a_track("bottom"))
+    trim_n_stub(half, gate_n[0], gate_n, trim_a_track("bottom"))
     trim_n_stub(half, gate_n[1], gate_n, trim_a_track("dp"))
-    trim_n_stub(half, nand_a[0], nand_a, trim_a_track("x"))
-    trim_n_stub(half, nand_a[1], nand_a, trim_a_track("enb"))
+    trim_n_stub(half, nand_a[0], nand_a, trim_a_track("series"))
+    trim_n_stub(half, nand_a[1], nand_a, trim_a_track("enable_bar"))
     trim_n_stub(half, nand_b[0], nand_b, trim_a_track("vss"))
-    trim_n_stub(half, nand_b[1], nand_b, trim_a_track("x"))
+    trim_n_stub(half, nand_b[1], nand_b, trim_a_track("series"))
     trim_n_stub(half, inv_n[0], inv_n, trim_a_track("vss"))
-    trim_n_stub(half, inv_n[1], inv_n, trim_a_track("en"))
-    half.hline("metal2", trim_a_track("bot"), ground_switch[1], gate_n[0], 0.3)
-    half.hline("metal2", trim_a_track("x"), nand_a[0], nand_b[1], 0.3)
-    half.hline("metal2", trim_a_track("enb"), left + TRIM_ENB_X, nand_a[1], 0.3)
-    half.hline("metal2", trim_a_track("en"), inv_n[1], left + TRIM_EN_X, 0.3)
+    trim_n_stub(half, inv_n[1], inv_n, trim_a_track("enable"))
+    half.hline("metal2", trim_a_track("bottom"), ground_switch[1], gate_n[0], 0.3)
+    half.hline("metal2", trim_a_track("series"), nand_a[0], nand_b[1], 0.3)
+    half.hline("metal2", trim_a_track("enable_bar"), left + TRIM_ENABLE_BAR_X, nand_a[1], 0.3)
+    half.hline("metal2", trim_a_track("enable"), inv_n[1], left + TRIM_ENABLE_X, 0.3)
 
     # zone C
-    trim_p_stub(half, gate_p[0], gate_p, trim_c_track("bot"))
+    trim_p_stub(half, gate_p[0], gate_p, trim_c_track("bottom"))
     trim_p_stub(half, gate_p[1], gate_p, trim_c_track("dp"))
     trim_p_stub(half, nand_pa[0], nand_pa, trim_c_track("vdd"))
-    trim_p_stub(half, nand_pa[1], nand_pa, trim_c_track("enb"))
+    trim_p_stub(half, nand_pa[1], nand_pa, trim_c_track("enable_bar"))
     trim_p_stub(half, nand_pb[0], nand_pb, trim_c_track("vdd"))
-    trim_p_stub(half, nand_pb[1], nand_pb, trim_c_track("enb"))
+    trim_p_stub(half, nand_pb[1], nand_pb, trim_c_track("enable_bar"))
     trim_p_stub(half, inv_p[0], inv_p, trim_c_track("vdd"))
-    trim_p_stub(half, inv_p[1], inv_p, trim_c_track("en"))
-    half.hline("metal2", trim_c_track("bot"), gate_p[0], left + TRIM_BOT_X, 0.3)
-    half.hline("metal2", trim_c_track("enb"), left + TRIM_ENB_X, nand_pb[1], 0.3)
-    half.hline("metal2", trim_c_track("en"), inv_p[1], left + TRIM_EN_X, 0.3)
+    trim_p_stub(half, inv_p[1], inv_p, trim_c_track("enable"))
+    half.hline("metal2", trim_c_track("bottom"), gate_p[0], left + TRIM_BOTTOM_X, 0.3)
+    half.hline("metal2", trim_c_track("enable_bar"), left + TRIM_ENABLE_BAR_X, nand_pb[1], 0.3)
+    half.hline("metal2", trim_c_track("enable"), inv_p[1], left + TRIM_ENABLE_X, 0.3)
 
     # verticals from zone A to zone C
-    half.vline("metal3", left + TRIM_BOT_X, trim_a_track("bot"), trim_c_track("bot"), 0.3)
-    half.via2(left + TRIM_BOT_X, trim_a_track("bot"))
-    half.via2(left + TRIM_BOT_X, trim_c_track("bot"))
-    for x, top, bottom, level in ((left + TRIM_ENB_X, trim_a_track("enb"), trim_c_track("enb"), TRIM_B_ENB),
-                                  (left + TRIM_EN_X, trim_a_track("en"), trim_c_track("en"), TRIM_B_EN)):
+    half.vline("metal3", left + TRIM_BOTTOM_X, trim_a_track("bottom"), trim_c_track("bottom"), 0.3)
+    half.via2(left + TRIM_BOTTOM_X, trim_a_track("bottom"))
+    half.via2(left + TRIM_BOTTOM_X, trim_c_track("bottom"))
+    for x, top, bottom, level in ((left + TRIM_ENABLE_BAR_X, trim_a_track("enable_bar"), trim_c_track("enable_bar"), TRIM_B_ENABLE_BAR),
+                                  (left + TRIM_ENABLE_X, trim_a_track("enable"), trim_c_track("enable"), TRIM_B_ENABLE)):
         half.vline("metal3", x, top, bottom, 0.3)
         for y in (top, bottom, trim_b_track(level)):
             half.via2(x, y)
 
     # gates into zone B
-    for n_device, p_device, level in ((ground_switch, gate_p, TRIM_B_EN), (nand_a, nand_pa, bit), (nand_b, nand_pb, TRIM_B_SIGN), (inv_n, inv_p, TRIM_B_ENB)):
+    for n_device, p_device, level in ((ground_switch, gate_p, TRIM_B_ENABLE), (nand_a, nand_pa, bit), (nand_b, nand_pb, TRIM_B_SIGN), (inv_n, inv_p, TRIM_B_ENABLE_BAR)):
         half.vline("metal3", n_device[2], n_device[3], p_device[3], 0.3)
         half.via2(n_device[2], trim_b_track(level))
-    half.vline("metal3", gate_n[2], gate_n[3], trim_b_track(TRIM_B_ENB), 0.3)
-    half.via2(gate_n[2], trim_b_track(TRIM_B_ENB))
-    half.hline("metal2", trim_b_track(TRIM_B_EN), ground_switch[2], left + TRIM_EN_X, 0.3)
-    half.hline("metal2", trim_b_track(TRIM_B_ENB), gate_n[2], inv_n[2], 0.3)
+    half.vline("metal3", gate_n[2], gate_n[3], trim_b_track(TRIM_B_ENABLE_BAR), 0.3)
+    half.via2(gate_n[2], trim_b_track(TRIM_B_ENABLE_BAR))
+    half.hline("metal2", trim_b_track(TRIM_B_ENABLE), ground_switch[2], left + TRIM_ENABLE_X, 0.3)
+    half.hline("metal2", trim_b_track(TRIM_B_ENABLE_BAR), gate_n[2], inv_n[2], 0.3)
     return nand_a[2], nand_b[2]
 
 
@@ -741,29 +741,29 @@ def trim_tap_ring(canvas, bottom, top, tap):
 
 
 def trim_sign_buffer(canvas):
-    """Sign buffer, T6 to t6b for the DP half and t6b to t6d for the DN half."""
+    """Sign buffer, T6 to sign_bar for the DP half and sign_bar to sign_buffered for the DN half."""
     half = TrimHalf(canvas, 1)
     sign_n = trim_device(half, "nmosHV", 0.5, 0.45, -6.0, top=TRIM_N_TOP)
     buffer_n = trim_device(half, "nmosHV", 0.5, 0.45, 3.0, top=TRIM_N_TOP)
     sign_p = trim_device(half, "pmosHV", 1, 0.45, -6.0, bottom=TRIM_P_BOTTOM)
     buffer_p = trim_device(half, "pmosHV", 1, 0.45, 3.0, bottom=TRIM_P_BOTTOM)
-    t6b_x, t6d_x = -3.5, 5.5
+    sign_bar_x, sign_buffered_x = -3.5, 5.5
 
     trim_n_stub(half, sign_n[0], sign_n, trim_a_track("vss"))
-    trim_n_stub(half, sign_n[1], sign_n, trim_a_track("x"))
+    trim_n_stub(half, sign_n[1], sign_n, trim_a_track("series"))
     trim_n_stub(half, buffer_n[0], buffer_n, trim_a_track("vss"))
-    trim_n_stub(half, buffer_n[1], buffer_n, trim_a_track("en"))
-    half.hline("metal2", trim_a_track("x"), sign_n[1], t6b_x, 0.3)
-    half.hline("metal2", trim_a_track("en"), buffer_n[1], t6d_x, 0.3)
+    trim_n_stub(half, buffer_n[1], buffer_n, trim_a_track("enable"))
+    half.hline("metal2", trim_a_track("series"), sign_n[1], sign_bar_x, 0.3)
+    half.hline("metal2", trim_a_track("enable"), buffer_n[1], sign_buffered_x, 0.3)
     trim_p_stub(half, sign_p[0], sign_p, trim_c_track("vdd"))
-    trim_p_stub(half, sign_p[1], sign_p, trim_c_track("enb"))
+    trim_p_stub(half, sign_p[1], sign_p, trim_c_track("enable_bar"))
     trim_p_stub(half, buffer_p[0], buffer_p, trim_c_track("vdd"))
-    trim_p_stub(half, buffer_p[1], buffer_p, trim_c_track("en"))
-    half.hline("metal2", trim_c_track("enb"), sign_p[1], t6b_x, 0.3)
-    half.hline("metal2", trim_c_track("en"), buffer_p[1], t6d_x, 0.3)
+    trim_p_stub(half, buffer_p[1], buffer_p, trim_c_track("enable"))
+    half.hline("metal2", trim_c_track("enable_bar"), sign_p[1], sign_bar_x, 0.3)
+    half.hline("metal2", trim_c_track("enable"), buffer_p[1], sign_buffered_x, 0.3)
 
-    for x, top, bottom, levels in ((t6b_x, trim_a_track("x"), trim_c_track("enb"), (TRIM_B_SIGN, TRIM_B_MIDDLE)),
-                                   (t6d_x, trim_a_track("en"), trim_c_track("en"), (TRIM_B_SIGN,))):
+    for x, top, bottom, levels in ((sign_bar_x, trim_a_track("series"), trim_c_track("enable_bar"), (TRIM_B_SIGN, TRIM_B_MIDDLE)),
+                                   (sign_buffered_x, trim_a_track("enable"), trim_c_track("enable"), (TRIM_B_SIGN,))):
         half.vline("metal3", x, top, bottom, 0.3)
         for y in (top, bottom) + tuple(trim_b_track(level) for level in levels):
             half.via2(x, y)
@@ -771,7 +771,7 @@ def trim_sign_buffer(canvas):
         half.vline("metal3", n_device[2], n_device[3], p_device[3], 0.3)
         half.via2(n_device[2], trim_b_track(TRIM_B_MIDDLE))
     half.hline("metal2", trim_b_track(TRIM_B_MIDDLE), TRIM_T6_X, sign_n[2], 0.3)
-    half.hline("metal2", trim_b_track(TRIM_B_MIDDLE), t6b_x, buffer_n[2], 0.3)
+    half.hline("metal2", trim_b_track(TRIM_B_MIDDLE), sign_bar_x, buffer_n[2], 0.3)
 
 
 def draw_gd_trim():
