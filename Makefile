@@ -12,7 +12,7 @@ CROSSING_BENCHES := power closing sh_step buf_ac settle trim_dnl
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: demo test layout layout-png unit signoff pending sim review-runs convergence mismatch crossings clean
+.PHONY: demo test layout layout-png unit signoff pending sim review-runs convergence mismatch crossings records plots clean
 
 # the track bench at tt on the schematics, through signoff's own corner header
 demo:
@@ -84,6 +84,16 @@ crossings: layout
 	signoff sim signoff/gabdiv.toml $(CROSSING_BENCHES) --corner ss_cold --at temp=70 -j 3 \
 	  --out $(CROSSINGS)/ss_hot | tee $(CROSSINGS)/ss_hot.log
 	$(PYTHON) -m gabdiv.crossings $(foreach run,corners ff_3v3_hot ss_3v6_cold ss_bcs_cold ff_wcs_hot ss_hot,$(CROSSINGS)/$(run).log)
+
+# the model over the sensor grid, the imbalance range and C_ref, from model runs at the three corners
+records: layout
+	rm -rf build/records doc/records.md
+	signoff sim signoff/gabdiv.toml model --corner tt,ss_cold,ff_hot -j 3 --out build/records/model
+	$(PYTHON) -m gabdiv.records build/records/model
+
+# datasheet plots from the records, the track runs that signoff run leaves and the drawn core
+plots: layout
+	KLAYOUT_PYTHON=$(KLAYOUT_PYTHON) $(PYTHON) -m gabdiv.plots
 
 clean:
 	rm -rf build
