@@ -173,7 +173,8 @@ def draw_zero_trim(data, path):
     fig, axes = pyplot.subplots(figsize=(6.4, 4.2))
     for corner in records.CORNERS:
         points = data["zero_trim"][corner]
-        axes.plot([x for x, _ in points], [y for _, y in points], color=COLOURS[corner], linewidth=1, label=corner)
+        axes.plot([x for x, _ in points], [y for _, y in points], ".", markersize=3, color=COLOURS[corner],
+                  label=corner)
     bound = data["zero_trim_limit"]
     for level in (bound, -bound):
         axes.axhline(level, color="black", linestyle="--", linewidth=1)
@@ -181,7 +182,7 @@ def draw_zero_trim(data, path):
     axes.set_xlabel("imbalance C_D+ - C_D- about 150 pF (pF)")
     axes.set_ylabel("dV after trim (mV)")
     axes.grid(alpha=0.3)
-    axes.legend(fontsize=7)
+    axes.legend(fontsize=7, loc="lower right", markerscale=2)
     save(pyplot, fig, path)
 
 
