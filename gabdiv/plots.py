@@ -1,5 +1,4 @@
-"""Datasheet plots from the runs' own outputs: the model records, the transistor track runs and the
-drawn core."""
+"""Datasheet plots from the model records, the transistor track runs and the drawn core."""
 
 import csv
 import math

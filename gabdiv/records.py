@@ -1,5 +1,4 @@
-"""Long records of the channel model: tracking over the sensor grid, the zero trim over the imbalance
-range and the error left by the nominal C_ref, from the model bench's parameters at each corner."""
+"""Long records of the channel model at each corner, from the parameters of the model bench."""
 
 import re
 import subprocess
