@@ -65,8 +65,9 @@ def piecewise_linear(points, x):
         raise ModelError("a curve needs two points")
     if not points[0][0] - REACH_V <= x <= points[-1][0] + REACH_V:
         raise ModelError("%.4g V is outside the measured %.4g V to %.4g V" % (x, points[0][0], points[-1][0]))
-    for (x0, y0), (x1, y1) in zip(points, points[1:]):
-        if x <= x1 or (x1, y1) == points[-1]:
+    for index in range(1, len(points)):
+        (x0, y0), (x1, y1) = points[index - 1], points[index]
+        if x <= x1 or index == len(points) - 1:
             return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
 
 

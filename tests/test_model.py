@@ -103,6 +103,7 @@ def test_parabola_and_lines():
     assert model.parabola_through(points, 2.5) == pytest.approx(6.25)
     assert model.piecewise_linear(points, 2.5) == pytest.approx(6.5)
     assert model.piecewise_linear(list(reversed(points)), 1.5) == pytest.approx(2.5)
+    assert model.piecewise_linear([list(point) for point in points], 3.1) == pytest.approx(9.5)
     with pytest.raises(model.ModelError):
         model.piecewise_linear(points, 3.5)
     with pytest.raises(model.ModelError):

@@ -109,13 +109,16 @@ the pin is clamped again at 5.4 us. The track and trim benches use a short cycle
 
 On a fresh machine with the IHP SG13G2 kit under PDK_ROOT, ngspice and signoff:
 
-    make demo      # the channel at typical over the nine sensor points (POINTS="50,250 150,150")
+    make demo      # the track bench at tt on the schematics, and its table of held outputs
     make test      # the layout, pytest, signoff run on every configuration in signoff/, signoff/pending
 
-`make demo` simulates the schematics of every block. `make layout` draws gd_switches and gd_trim
-into build/gds/ with the kit's KLayout Python ($PYTHON_EXE, or KLAYOUT_PYTHON), and `make
-layout-png` renders them into doc/. Runs outside CI, whose results are recorded in doc/:
+`make demo` runs the track bench through `signoff sim` with every block from its schematic, and
+prints the held outputs of the nine sensor points beside the equation. `make layout` draws
+gd_switches and gd_trim into build/gds/ with the kit's KLayout Python ($PYTHON_EXE, or
+KLAYOUT_PYTHON). Runs outside CI, whose results are recorded in doc/:
 
+    make records       # the model bench at every corner, and the model's long records
+    make plots         # the datasheet's plots, from the last signoff run and the records
     make review-runs   # the closing and sh_step benches of the design review at every corner
     make convergence   # track, trim, settle and droop at tt at reltol 1e-4 and 1e-5
     make mismatch      # track and trim at tt over 30 fixed-seed mismatch samples
