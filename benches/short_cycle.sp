@@ -1,13 +1,13 @@
 * gabdiv short cycle
 * Phase N starts at 8 us, and each output is read 2 us into its hold to 12 digits. meas keeps 7,
-* so a coarse reading is refined by a second one of the small remainder. The step is held to 10 ns
-* because a trim point at ss_cold with the drawn core extracted stopped at the sampling edge with
-* "timestep too small" without that limit.
+* so a coarse reading is refined by a second one of the small remainder. The step is held to 5 ns
+* because trim points at ss_cold with the drawn core extracted stopped at the sampling edge (with
+* 20 ns) and at the opening edge of S2 (with 10 ns) with "timestep too small".
 .include testbench.sp
 .include phases.sp
 .param short=1
 .options rshunt=1e12
-.tran 20n {t_n+t_read+0.1u} 0 10n
+.tran 20n {t_n+t_read+0.1u} 0 5n
 
 .control
 set num_threads=1

@@ -44,16 +44,19 @@ def read_caps(path):
     return caps
 
 
+def signed_codes(caps):
+    """{code: (C(DP), C(DN))} for the signed codes -63 to +63, negative codes with T6 high. T6 high
+    at magnitude 0 is no code of its own."""
+    codes = {}
+    for (sign, magnitude), pair in caps.items():
+        if not (sign and magnitude == 0):
+            codes[-magnitude if sign else magnitude] = pair
+    return codes
+
+
 def signed_trim(caps):
-    """C(DP) - C(DN) for the signed codes -63 to +63, keyed by code. Code 0 is taken with T6 = 0."""
-    trim = {}
-    for magnitude in MAGNITUDES:
-        c_dp, c_dn = caps[0, magnitude]
-        trim[magnitude] = c_dp - c_dn
-        if magnitude:
-            c_dp, c_dn = caps[1, magnitude]
-            trim[-magnitude] = c_dp - c_dn
-    return trim
+    """C(DP) - C(DN) for the signed codes -63 to +63, keyed by code."""
+    return {code: c_dp - c_dn for code, (c_dp, c_dn) in signed_codes(caps).items()}
 
 
 def step_errors(trim):

@@ -31,16 +31,6 @@ def curve(figures, names, scale):
     return sorted((level(name), figures[name] * scale) for name in names)
 
 
-def signed_trim(caps):
-    """{code: (C_DP, C_DN)} for the signed codes, negative codes with T6 high. T6 high at magnitude
-    0 is no code of its own."""
-    trim = {}
-    for (sign, magnitude), pair in caps.items():
-        if not (sign and magnitude == 0):
-            trim[-magnitude if sign else magnitude] = pair
-    return trim
-
-
 def block_run(corner, name, bench, expected):
     deck = spice.deck_text(corner, "gabdiv model block run: " + name, bench)
     return spice.run(corner, name, deck, expected, prefix="")
@@ -49,7 +39,7 @@ def block_run(corner, name, bench, expected):
 def trim_caps(corner):
     block_run(corner, "trim", "trim_dnl.sp", [])
     try:
-        return signed_trim(dnl.read_caps(corner.folder / "trim" / dnl.CAPS_FILE))
+        return dnl.signed_codes(dnl.read_caps(corner.folder / "trim" / dnl.CAPS_FILE))
     except dnl.TrimDataError as error:
         raise spice.SimulationError(str(error)) from None
 

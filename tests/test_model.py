@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from gabdiv import model, model_bench
+from gabdiv import dnl, model, model_bench
 from gabdiv.equation import held_voltage
 
 
@@ -147,4 +147,5 @@ def test_level_from_a_figure_name():
 
 def test_signed_trim_codes():
     caps = {(0, 0): (1, 1), (0, 3): (4, 1), (1, 0): (1.1, 1.1), (1, 3): (1, 4)}
-    assert model_bench.signed_trim(caps) == {0: (1, 1), 3: (4, 1), -3: (1, 4)}
+    assert dnl.signed_codes(caps) == {0: (1, 1), 3: (4, 1), -3: (1, 4)}
+    assert dnl.signed_trim(caps) == {0: 0, 3: 3, -3: -3}

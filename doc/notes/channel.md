@@ -76,6 +76,16 @@ again with gear at maxord=2. The short cycle of the track and trim benches there
 step to 10 ns. The cycle took 24.7 s on one core with the limit against about 26 s without it, and
 the new whole run is in the README and its convergence check under Run time and tolerance.
 
+After the phase edges were written as parameters of the timing file and the shared options moved
+into the configuration, the next whole run stopped another trim point at ss_cold (146/154 pF, trim
+code 29) at 5.305 µs, the end of the opening edge of S2, with "timestep too small" in the pad diode
+of VREFH. The waveforms of the timing file had not changed (every phase matched the earlier file
+within 3e-13 V), so the time steps had only taken another path. The same deck ran through with a
+5 ns limit, with abstol=1e-13 and with gmin=1e-13, and the three held outputs agreed within 4 µV.
+The 5 ns limit costs the least (27.0 s against 22.9 s for a cycle that passed at 10 ns, and
+40.4 s with the tighter abstol), so the short cycle now holds the step to 5 ns. The convergence
+check above was made with the 10 ns limit and was not repeated.
+
 ## Plot-local vectors
 
 Vectors made by let and meas belong to the plot of their analysis, so they were gone after the
