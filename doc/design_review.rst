@@ -27,7 +27,7 @@ schematics with estimated wire loads.
      - S2 and S4 take a voltage-dependent channel charge when they close, which the node-capacitance measurement never sees.
      - degrades tracking margin
      - R_on of S2 and S4 allowed up to 600 ohm, and a 0.15 mV budget line.
-     - The closing bench (`make review-runs`, outside CI) gave −37.0, −23.7 and −3.9 fC at 1.15, 1.5 and 1.93 V at tt, and an effect on tracking of 0.076, 0.067 and 0.056 mV at tt, ss_cold and ff_hot. tracking gives 0.074, 0.100 and 0.044 mV. The closing bench on the extracted gd_switches is under DR12.
+     - The closing bench (`make review-runs`, outside CI) gave −37.0, −23.7 and −3.9 fC at 1.15, 1.5 and 1.93 V at tt, and an effect on tracking of 0.076, 0.067 and 0.056 mV at tt, ss_cold and ff_hot. tracking gives 0.074, 0.100 and 0.044 mV. The closing bench on the extracted gd_switches is under DR12. The channel model takes the closing charge at the three levels as a term of its charge balance, and with it meets the transistors' ΔV within 0.0091 mV at tt (model_agree).
    * - DR3
      - A dummy on HOLD takes its whole charge from the floating hold node and adds about 1.2 fC/V.
      - degrades tracking margin
@@ -37,7 +37,7 @@ schematics with estimated wire loads.
      - About 230 channel cycles per CI run at tight tolerances exceed the 30 minute aim.
      - degrades CI
      - Short cycle for track and trim, tolerances from a convergence check.
-     - `make convergence` at tt with the drawn cells extracted: reltol 1e-5 moved tracking by +1.6 uV, zero_trim by +1.3 uV, settle by +0.7 nV and droop by −5.2 nV, each under a tenth of its margin. The CI time is in the README.
+     - `make convergence` at tt with the drawn cells extracted and the short cycle's 5 ns step limit: reltol 1e-5 moved tracking by +3 uV, zero_trim by +1.9 uV, settle by +0.3 nV and droop by −2.4 nV, each under a tenth of its margin. The CI time is in the README.
    * - DR5
      - A 4 pF hold capacitor gives 36 uV of kT/C at cap bcs.
      - block budget inconsistent
@@ -67,7 +67,7 @@ schematics with estimated wire loads.
      - Magic extracts every trim switch finger as its own device, and the extracted channel runs several times slower.
      - degrades CI
      - Trim switch widths in proportion to the weight in few fingers, one extracted short cycle timed.
-     - gd_trim's switches are single fingers of 0.3 um times the weight, up to 9.6 um for bit 5 (one finger of the PCells takes up to 10 um), and LVS of the drawn cell counts 112 transistors and 126 units, as the schematic does. One short cycle of the channel with both drawn cells extracted (the 150/150 pF point of the track bench at tt, run alone with ngspice on one core on 22 Dec 2026) took 24.5 s, under the 30 s aim. The CI time is in the README.
+     - gd_trim's switches are single fingers of 0.3 um times the weight, up to 9.6 um for bit 5 (one finger of the PCells takes up to 10 um), and LVS of the drawn cell counts 112 transistors and 126 units, as the schematic does. One short cycle of the channel with both drawn cells extracted (the 150/150 pF point of the track bench at tt, run alone with ngspice on one core on 22 Dec 2026) took 24.5 s, under the 30 s aim. With the 5 ns step limit a trim point at ss_cold took 27.0 s. The CI time is in the README.
    * - DR11
      - Coupling between the bit lines of two trim bits loads the node whenever one of them is active, and breaks the steps 15 to 16 and 47 to 48.
      - blocks the trim step row

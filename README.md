@@ -30,80 +30,44 @@ and Vrba, in Robotics, Automation and Control, I-Tech, 2008), sections 2.1 to 2.
 
 ## Results
 
-The figures below come from the whole `signoff run signoff/gabdiv.toml` of 22 December 2026 on
-commit a426631's sources (the short cycle with its 10 ns step limit), which ended SIGNOFF OPEN
-with model_agree as its only open row. gd_switches and gd_trim were simulated from their
-extracted layouts (capacitance only), and gd_bias, gd_sh and gd_buf from their schematics with
-estimated wire loads, which signoff reports as "met on the schematic". Mismatch rows draw five
-fixed-seed samples at tt, and the noise row runs each corner at 70 C.
+The figures below come from the whole `signoff run` of every configuration (`make test`) on
+commit 674abe6, 22 December 2026, which ended SIGNOFF PASS on gabdiv.toml, gd_switches.toml and
+gd_trim.toml. gd_switches and gd_trim were simulated from their extracted layouts (capacitance
+only), and gd_bias, gd_sh and gd_buf from their schematics with estimated wire loads, which signoff
+reports as "met on the schematic". Mismatch rows draw five fixed-seed samples at tt, and the noise
+row runs each corner at 70 C.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
 | power_typ | ≤ 0.8 mW | 0.339 | | | met |
-| function_typ | ≤ 10 mV | 0.306 | | | met |
-| function | ≤ 20 mV | 0.306 | 0.282 | 0.387 | met |
-| tracking | ±1.5 mV | 0.074 | 0.100 | 0.044 | met |
-| tracking_stretch | ±0.5 mV | 0.074 | 0.100 | 0.044 | met (stretch) |
-| tracking_mc | ±1.5 mV | 0.065 to 0.117 | | | met |
-| zero_trim | ≤ 0.6 mV | 0.309 | 0.331 | 0.017 | met |
-| zero_trim_mc | ≤ 0.6 mV | 0.254 to 0.402 | | | met |
-| droop | ≤ 100 µV | 0.019 | 0.014 | 4.25 | met |
-| droop_stretch | ≤ 30 µV | 0.019 | 0.014 | 4.25 | met (stretch) |
+| function_typ | ≤ 10 mV | 0.305 | | | met |
+| function | ≤ 20 mV | 0.305 | 0.282 | 0.387 | met |
+| tracking | ±1.5 mV | 0.073 | 0.100 | 0.042 | met |
+| tracking_stretch | ±0.5 mV | 0.073 | 0.100 | 0.042 | met (stretch) |
+| tracking_mc | ±1.5 mV | 0.064 to 0.118 | | | met |
+| zero_trim | ≤ 0.6 mV | 0.308 | 0.331 | 0.017 | met |
+| zero_trim_mc | ≤ 0.6 mV | 0.253 to 0.403 | | | met |
+| droop | ≤ 100 µV | 0.017 | 0.020 | 4.25 | met |
+| droop_stretch | ≤ 30 µV | 0.017 | 0.020 | 4.25 | met (stretch) |
 | settle | ≤ 50 µV | 5.28 | 5.35 | 6.52 | met |
 | buffer_pm | ≥ 60 deg | 82.5 | 82.8 | 82.0 | met |
 | noise at 70 C, estimate | ≤ 80 µV rms | 61.2 | 60.8 | 61.9 | met |
 | startup | ≤ 20 µs | −0.27 | −0.29 | −0.29 | met |
-| model_agree | ≤ 0.3 mV | not measured | | | pending, no model yet |
+| model_agree | ≤ 0.3 mV | 0.0091 | | | met |
 | trim_step (project row, extracted gd_trim) | ≤ 0.18 LSB | 0.072 | 0.065 | 0.080 | met |
+| gd_switches: closing (worse of S2 and S4) | ≤ 0.15 mV | 0.045 | 0.041 | 0.023 | met |
+| gd_trim: trim_step | ≤ 0.18 LSB | 0.072 | 0.065 | 0.080 | met |
 
-The drawn cells have configurations of their own, each with DRC, LVS, extraction and one row on
-the cell alone. Their `signoff run` of 22 December 2026 ended SIGNOFF PASS:
+The three planted faults were caught in the same run. The whole run took 25 min on 8 cores, with
+`make records` running beside it. The model's agreement at ss_cold and ff_hot (0.0079 mV and
+0.0057 mV) and its long records come from `make records` on the same commit. signoff/pending is
+empty.
 
-| configuration | row | limit | tt | ss_cold | ff_hot | area |
-|---|---|---|---|---|---|---|
-| gd_switches | closing (worse of S2 and S4) | ≤ 0.15 mV | 0.045 | 0.041 | 0.023 | 3542 µm² |
-| gd_trim | trim_step | ≤ 0.18 LSB | 0.072 | 0.065 | 0.080 | 0.106 mm² |
-
-A negative start-up time means that the reference current is within 5 % of its running value
-before VDD reaches 90 %. The trim_step row is the project's own: the worst error of one trim step
-over every code of both signs and the sign change. In gd_trim it is set by the bit lines'
-capacitance, which the schematic does not hold (0.002 LSB there).
-
-At tt the track bench measured node capacitances of 0.307 pF (CREF) and 5.90 pF (DP, DN), of
-which about 0.5 pF per pin is the drawn trim array's wiring, and the bias drew 15.1 µA. The
-extracted pin loads of gd_switches at tt are 80.8 fF on CREF and 39.44 fF and 39.45 fF on DP and
-DN. One short cycle of the channel with both drawn cells extracted took 24.5 s on one core. The
-whole run above took 19 min 20 s on 6 of 8 cores. A clean-clone `.ci/run` of commit 05413ef with
-an empty HOME (22 December 2026) printed the same figures at every corner, ended SIGNOFF OPEN on
-gabdiv.toml and SIGNOFF PASS on gd_switches.toml and gd_trim.toml, with both planted faults
-caught, and took 18 min 33 s on 8 cores, layout, pytest and the three configurations included.
-
+The datasheet in doc/ holds the functions, pins, measurement cycle, trim procedure,
+operating conditions, every figure with its source, the model's records, the plots and the layout.
 The closing and sh_step benches, the convergence check, the 30-sample mismatch sweep and the
 crossings of the ranges run outside CI, and their records are in doc/ (the design review, the
 channel notes, the mismatch record and the crossings record).
-
-## Pins
-
-| pin | direction | function |
-|---|---|---|
-| VDD, VSS | supply | 3.3 V to 3.6 V, ground |
-| VREFH, VREFL | in | 2.5 V and 0.5 V references, never more than 0.3 V above VDD |
-| CREF | analog | external 125 pF reference capacitor |
-| DP, DN | analog | sensor electrodes D+ and D− |
-| S1 to S5 | in | switch phases, high closes |
-| SHT_P, SHT_N | in | track switch of each S/H, high tracks |
-| SHB_P, SHB_N | in | bottom-plate switch of each S/H, high grounds the plate |
-| T0 to T5, T6 | in | trim magnitude (LSB 0.25 pF) and sign (0 trims DP), static |
-| OUTP, OUTN | out | buffered held V(D+) and V(D−) into 5 pF |
-
-## Measurement cycle
-
-One 50 us cycle measures D+ in phase P and D− in phase N, which starts at 25 us. In each phase
-the hold capacitor tracks its pin from 0 us, S1 charges C_ref from 0.1 us to 3.0 us while S3 (S5)
-clamps the pin to Vrefl, and S2 (S4) joins the two at 3.1 us. SHB falls at 5.1 us, which is the
-sampling instant, SHT opens at 5.15 us and the hold starts at 5.2 us. S2 (S4) opens at 5.3 us and
-the pin is clamped again at 5.4 us. The track and trim benches use a short cycle with phase N at
-8 us and read each output 2 us into its hold. The edges are in benches/phases.sp.
 
 ## Commands
 

@@ -106,6 +106,10 @@ holds at tt only.
 
 ### gd_sh, sh_step bench
 
+These figures were taken with a 30 fF estimate on HOLD. The bench now loads each hold node with its
+follower, which changes the held step (gd_sh notes, Held step with a gate estimate), and the
+crossings have not been run again with it.
+
 | figure | limit or budget | tt | ss_cold | ff_hot | ff_3v3_hot | ss_3v6_cold | ss_bcs_cold | ff_wcs_hot | ss_hot |
 |---|---|---|---|---|---|---|---|---|---|
 | sampled_lo |  | -2.8711e-13 | 1.0014e-13 | 5.6084e-12 | 5.024e-12 | -6.6631e-15 | -1.7408e-13 | 5.7065e-12 | 4.4011e-12 |

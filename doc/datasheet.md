@@ -99,8 +99,8 @@ every capacitor corner and mismatch sample.
 | trim | value |
 |---|---|
 | codes | −63 to +63, sign-magnitude on T6 and T0 to T5 |
-| LSB | 0.25 pF nominal, LSB_FF fF at tt (gd_trim extracted) |
-| ΔV per LSB at zero pressure | STEP_RANGE mV |
+| LSB | 0.25 pF nominal, 246.6 fF at tt, 271.6 fF at ss_cold and 221.7 fF at ff_hot (extracted gd_trim, model bench) |
+| ΔV per LSB at zero pressure | 0.68 mV (ff_hot) to 0.86 mV (ss_cold), as measured by the procedure |
 | range | ±15.75 pF nominal, for the ±12 pF imbalance of the specification |
 
 ## Operating conditions
@@ -116,13 +116,122 @@ every capacitor corner and mismatch sample.
 | ADC load on OUTP, OUTN | | 5 | | pF |
 
 VREFH and VREFL must never exceed VDD by more than 0.3 V, at power-up too, or the pad diodes and the
-p+ junction of S1 conduct into VDD. The references must therefore ramp with VDD or after it. A
-bench that raised the references 1 µs ahead of VDD drew REFS_FIRST mA from VREFH.
+p+ junction of S1 conduct into VDD. The references must therefore ramp with VDD or after it. The
+start-up bench, with the references raised ahead of VDD, drew a peak of 81 mA to 84 mA from VREFH
+over the three corners.
 
 The 3.3 V floor keeps the buffer's input pair saturated at the top of the range when slow and cold.
 
-CHARACTERISTICS
+## Characteristics
 
-MODEL_RECORDS
+The figures come from the whole `signoff run` of every configuration (`make test`) on commit
+674abe6, 22 December 2026, which ended SIGNOFF PASS on gabdiv.toml, gd_switches.toml and
+gd_trim.toml. The corners are tt (3.3 V, 27 °C), ss_cold (MOS ss, 3.3 V, 0 °C, resistors,
+capacitors and bipolars wcs) and ff_hot (MOS ff, 3.6 V, 70 °C, bcs). "Channel" means the whole
+macro on transistors with gd_switches and gd_trim from their extracted layouts (capacitance only)
+and gd_bias, gd_sh and gd_buf from their schematics with estimated wire loads. The mismatch rows
+draw five fixed-seed samples at tt.
 
-LAYOUT
+| figure | limit | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|---|
+| supply power | ≤ 0.8 mW | 0.339 mW | | | channel |
+| worst \|held output − equation\| | ≤ 10 mV at tt, ≤ 20 mV | 0.305 mV | 0.282 mV | 0.387 mV | channel |
+| tracking error of ΔV, 50 pF to 250 pF | ±1.5 mV | 0.073 mV | 0.100 mV | 0.042 mV | channel |
+| tracking error, five mismatch samples | ±1.5 mV | 0.064 mV to 0.118 mV | | | channel |
+| residual zero after trim, −12 pF to +12 pF | ≤ 0.6 mV | 0.308 mV | 0.331 mV | 0.017 mV | channel |
+| residual zero, five mismatch samples | ≤ 0.6 mV | 0.253 mV to 0.403 mV | | | channel |
+| hold droop over 20 µs | ≤ 100 µV | 0.017 µV | 0.020 µV | 4.25 µV | channel |
+| division settling 1 µs after S2 (S4) closes, 250 pF | ≤ 50 µV | 5.28 µV | 5.35 µV | 6.52 µV | channel |
+| buffer phase margin into 5 pF | ≥ 60° | 82.5° | 82.8° | 82.0° | gd_buf and gd_bias, schematic |
+| output noise at 70 °C, estimate | ≤ 80 µV rms | 61.2 µV | 60.8 µV | 61.9 µV | gd_sh, gd_buf and gd_bias, schematic |
+| bias start-up after VDD reaches 90 % | ≤ 20 µs | −0.27 µs | −0.29 µs | −0.29 µs | channel |
+| model ΔV against transistors, five points | ≤ 0.3 mV | 0.0091 mV | | | model and channel |
+| closing charge of S2 or S4 as tracking error | ≤ 0.15 mV | 0.045 mV | 0.041 mV | 0.023 mV | gd_switches, extracted |
+| worst trim step error | ≤ 0.18 LSB | 0.072 LSB | 0.065 LSB | 0.080 LSB | gd_trim, extracted |
+
+The stretch goals of the specification are met too: tracking within ±0.5 mV and droop under
+30 µV, at every corner. Noise is an estimate, because ngspice has no periodic noise analysis: kT/C
+of the hold capacitor in hold added in power to the buffer's output noise from 10 Hz to 1 GHz. A
+negative start-up time means that the reference current is within 5 % of its running value before
+VDD reaches 90 %. The droop at tt and ss_cold is below what the simulator resolves and only says
+that the hold leakage is under about 0.01 pA. At ff_hot it comes from gate-induced leakage of the
+track switch's PMOS (0.97 pA at 1.15 V).
+
+The planted faults of the project are each caught in the same run: a start-up pull-up with its gate
+on VDD fails the start-up row, a hold capacitor drawn at a quarter of its area fails the noise row
+at two of the three corners (83.5 µV rms at ff_hot), and a bottom-plate via left out of two trim units fails the LVS of gd_trim.
+
+Other figures of the same run at tt: the node capacitance is 0.307 pF on CREF and 5.90 pF on DP
+and DN, the bias draws 15.1 µA, each buffer draws 48.8 µA, and the extracted pin loads of
+gd_switches are 80.8 fF on CREF and 39.44 fF and 39.45 fF on DP and DN.
+
+## Plots
+
+Held outputs and ΔV along C_D+ + C_D− = 300 pF at tt, the model as lines and the channel's track
+run as points:
+
+![held outputs and dV](plot_outputs.png)
+
+Tracking error along the same sweep at each corner, the model as lines and the channel as points:
+
+![tracking error](plot_tracking.png)
+
+Residual zero after the trim procedure against imbalance, from the model records:
+
+![residual zero after trim](plot_zero_trim.png)
+
+`make plots` draws them from the track runs of the signoff run above and from the records.
+
+## Model
+
+A Python model (gabdiv/model.py) follows each side through its cycle as a charge balance on the
+joined node. It takes every parameter from block runs at the corner: the on-chip charge of each pin
+over the range, the charge that S2 (S4) takes as it closes, the residues of the S1, S3 and S5
+openings, the S/H step and hold leakage with the follower on the hold node, the follower's gain,
+common-mode rejection and offset, the buffer noise and the capacitance of every trim code. The
+equations and the benches behind each parameter are in the channel model notes. The model bench
+compares the model's ΔV with the transistors' at (50, 250), (100, 200), (150, 150), (200, 100) and
+(250, 50) pF.
+
+| corner | ΔV model − transistors, worst | either output, worst | model noise at the corner's temperature |
+|---|---|---|---|
+| tt | 0.0091 mV | 0.035 mV | 56.8 µV rms |
+| ss_cold | 0.0079 mV | 0.037 mV | 53.4 µV rms |
+| ff_hot | 0.0057 mV | 0.041 mV | 61.9 µV rms |
+
+The model bench runs in CI at tt for the row model_agree (limit 0.3 mV). The three corners above
+come from `make records` on commit 674abe6 (22 Dec 2026), with gd_switches and gd_trim extracted
+and the other blocks from their schematics. Both outputs of the model sit about 0.03 mV above the
+transistors', which cancels in ΔV.
+
+### Long records
+
+The records evaluate the model, with the parameters of each corner's model run, where the
+transistors would take too long (`make records`, same run as above). The whole tables are in
+the model records.
+
+| record | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|
+| tracking error over a 21 × 21 grid of C_D+ and C_D− from 50 pF to 250 pF | 0.072 mV at 180/50 pF | 0.096 mV at 200/50 pF | 0.045 mV at 140/50 pF | 1.5 mV (tracking) |
+| residual zero after the trim procedure, imbalance −12 pF to +12 pF in 0.1 pF steps | 0.396 mV at −5.8 pF | 0.434 mV at −5.3 pF | 0.342 mV at −6.1 pF | 0.6 mV (zero_trim) |
+| ΔV error with the equation at 125 pF while C_ref is 5 % low | 3.25 mV | 3.27 mV | 3.32 mV | none |
+| ΔV error with the equation at 125 pF while C_ref is 5 % high | 3.48 mV | 3.42 mV | 3.55 mV | none |
+
+Every record meets its row's limit. The residual zero of the fine sweep is larger than that of the
+five transistor points of the zero_trim row, because its worst imbalance falls about half a trim
+step from the nearest code. The C_ref error grows by about 0.33 mV for every 0.5 % and is left for a
+later correction of the C_ref tolerance.
+
+## Layout
+
+gd_switches and gd_trim are drawn by one klayout.db script from the kit's PCells and pass DRC and
+LVS. The other blocks are schematics with estimated wire loads, and their area is not reported.
+
+| cell | area | transistors |
+|---|---|---|
+| gd_switches | 3542 µm² | 36 |
+| gd_trim | 0.106 mm² | 112, with 126 cap_cmim units |
+
+![gd_switches](layout_gd_switches.png)
+
+![gd_trim](layout_gd_trim.png)

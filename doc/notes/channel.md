@@ -48,19 +48,22 @@ tt. With the default abstol, vntol and chgtol and gear at reltol=1e-4, 4 µs of 
 
 `make convergence` runs the track, trim, settle and droop benches at tt, without mismatch
 samples, at their reltol of 1e-4 and in a copy of the sources at 1e-5, and passes a row when the
-tighter run moves its figure by less than a tenth of the margin that the normal run leaves. Its
-run of 22 Dec 2026, with gd_switches and gd_trim extracted and the short cycle's 10 ns step
-limit, took 16 min 43 s on 8 cores and passed every row:
+tighter run moves its figure by less than a tenth of the margin that the normal run leaves. The
+reltol is set once for every deck in the spice options of each configuration, and the copy
+tightens it there. Its run of 23 Dec 2026 on commit 674abe6, with gd_switches and gd_trim
+extracted and the short cycle's 5 ns step limit, took 19 min on 8 cores and passed every row:
 
 | bench | row | limit | reltol 1e-4 | reltol 1e-5 | shift | margin / 10 |
 |---|---|---|---|---|---|---|
-| track | function_typ | 10 mV | 0.3056 | 0.3015 | −0.0041 | 0.969 |
-| track | function | 20 mV | 0.3056 | 0.3015 | −0.0041 | 1.97 |
-| track | tracking | 1.5 mV | 0.0742 | 0.0758 | +0.0016 | 0.143 |
-| trim | zero_trim | 0.6 mV | 0.3087 | 0.3100 | +0.0013 | 0.0291 |
-| settle | settle | 50 µV | 5.2813 | 5.282 | +0.0007 | 4.47 |
-| droop | droop | 100 µV | 0.019117 | 0.013879 | −0.00524 | 10 |
+| track | function_typ | 10 mV | 0.305 | 0.3015 | −0.0035 | 0.97 |
+| track | function | 20 mV | 0.305 | 0.3015 | −0.0035 | 1.97 |
+| track | tracking | 1.5 mV | 0.073 | 0.076 | +0.003 | 0.143 |
+| trim | zero_trim | 0.6 mV | 0.3081 | 0.3100 | +0.0019 | 0.0292 |
+| settle | settle | 50 µV | 5.2821 | 5.2824 | +0.0003 | 4.47 |
+| droop | droop | 100 µV | 0.017389 | 0.015043 | −0.00235 | 10 |
 
+The run before it, with the 10 ns step limit (22 Dec 2026), passed every row with shifts of
++1.6 µV on tracking and +1.3 µV on zero_trim.
 An earlier run on the schematic (every block from its schematic, no step limit) passed every row
 as well, with shifts of −1.2 µV on tracking and −0.9 µV on zero_trim. The check ran at tt only. At
 ss_cold zero_trim leaves a margin of about 0.27 mV, so a tenth is 27 µV, and the shift at tt
@@ -84,7 +87,7 @@ within 3e-13 V), so the time steps had only taken another path. The same deck ra
 5 ns limit, with abstol=1e-13 and with gmin=1e-13, and the three held outputs agreed within 4 µV.
 The 5 ns limit costs the least (27.0 s against 22.9 s for a cycle that passed at 10 ns, and
 40.4 s with the tighter abstol), so the short cycle now holds the step to 5 ns. The convergence
-check above was made with the 10 ns limit and was not repeated.
+check above was made again with it.
 
 ## Plot-local vectors
 
