@@ -16,6 +16,7 @@ SHELL := /bin/bash
 
 # the track bench at tt on the schematics, through signoff's own corner header
 demo:
+	rm -rf build/demo
 	signoff sim signoff/gabdiv.toml track --corner tt --schematic --samples 0 -j 4 --out build/demo
 	$(PYTHON) -m gabdiv.demo build/demo/spec/track/tt
 

@@ -59,7 +59,10 @@ row runs each corner at 70 C.
 | gd_trim: trim_step | ≤ 0.18 LSB | 0.072 | 0.065 | 0.080 | met |
 
 The three planted faults were caught in the same run. The whole run took 25 min on 8 cores, with
-`make records` running beside it. The model's agreement at ss_cold and ff_hot (0.0079 mV and
+`make records` running beside it. A clean-clone `.ci/run` of commit 80dbc86 with an empty HOME
+(23 December 2026) printed the same figures at every corner, ended SIGNOFF PASS on all three
+configurations and took 21 min 6 s on 8 cores, layout, pytest and the three configurations
+included, with `make demo` running beside it for 5 minutes. The model's agreement at ss_cold and ff_hot (0.0079 mV and
 0.0057 mV) and its long records come from `make records` on the same commit. signoff/pending is
 empty.
 
