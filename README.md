@@ -62,9 +62,9 @@ The three planted faults were caught in the same run. The whole run took 25 min 
 `make records` running beside it. A clean-clone `.ci/run` of commit 80dbc86 with an empty HOME
 (23 December 2026) printed the same figures at every corner, ended SIGNOFF PASS on all three
 configurations and took 21 min 6 s on 8 cores, layout, pytest and the three configurations
-included, with `make demo` running beside it for 5 minutes. The model's agreement at ss_cold and ff_hot (0.0079 mV and
-0.0057 mV) and its long records come from `make records` on the same commit. signoff/pending is
-empty.
+included, with `make demo` running beside it for 5 minutes. The model's agreement at ss_cold and
+ff_hot (0.0079 mV and 0.0057 mV) and its long records come from `make records` on commit 674abe6.
+signoff/pending is empty.
 
 The datasheet in doc/ holds the functions, pins, measurement cycle, trim procedure,
 operating conditions, every figure with its source, the model's records, the plots and the layout.
