@@ -8,7 +8,6 @@ from pathlib import Path
 from . import track
 
 RUN = Path("build/demo/spec/track/tt")
-COLUMNS = ["c_dp_pf", "c_dn_pf", "v_p", "v_n", "ideal_p", "ideal_n"]
 
 
 class RunError(Exception):
@@ -18,24 +17,21 @@ class RunError(Exception):
 def read_run(folder):
     """Rows of track.csv and the node capacitance of nodecap.csv that the track bench leaves."""
     folder = Path(folder)
-    rows, node = [], {}
     try:
-        with open(folder / "track.csv", newline="") as table:
-            for line in csv.DictReader(table):
-                values = {key: float(line[key]) for key in COLUMNS}
-                rows.append({"c_dp": values["c_dp_pf"], "c_dn": values["c_dn_pf"], "v_p": values["v_p"],
-                             "v_n": values["v_n"], "ideal_p": values["ideal_p"], "ideal_n": values["ideal_n"]})
+        rows = track.read_table(folder / "track.csv")
+    except ValueError as error:
+        raise RunError(str(error)) from None
+    node = {}
+    try:
         with open(folder / "nodecap.csv", newline="") as table:
             for line in csv.DictReader(table):
                 node[line["pin"]] = float(line["c_pf"]) * 1e-12
     except OSError as error:
         raise RunError("%s: %s" % (folder, error.strerror)) from None
     except (KeyError, TypeError, ValueError):
-        raise RunError("%s: a column is missing or not a number" % folder) from None
-    if not rows or set(node) != set(track.PINS):
-        raise RunError("%s: no sensor point or no node capacitance" % folder)
-    if not all(math.isfinite(value) for row in rows for value in row.values()):
-        raise RunError("%s: a value is not finite" % folder)
+        raise RunError("%s: a column of nodecap.csv is missing or not a number" % folder) from None
+    if set(node) != set(track.PINS) or not all(math.isfinite(value) for value in node.values()):
+        raise RunError("%s: no node capacitance for every pin" % folder)
     return rows, node
 
 

@@ -20,7 +20,6 @@ LAYOUT_CELLS = ["gd_switches", "gd_trim"]
 SWEEP_TOTAL_PF = 300
 SWEEP_PF = list(range(50, 251, 5))
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
-TRACK_COLUMNS = ["c_dp_pf", "c_dn_pf", "v_p", "v_n", "ideal_p", "ideal_n"]
 TRIM_COLUMNS = ["imbalance_pf", "residual_mv"]
 
 
@@ -56,8 +55,10 @@ def read_table(path, columns):
 
 def read_track(path):
     """Track-bench rows of a transistor run."""
-    return [{"c_dp": row["c_dp_pf"], "c_dn": row["c_dn_pf"], "v_p": row["v_p"], "v_n": row["v_n"],
-             "ideal_p": row["ideal_p"], "ideal_n": row["ideal_n"]} for row in read_table(path, TRACK_COLUMNS)]
+    try:
+        return track.read_table(path)
+    except ValueError as error:
+        raise PlotError(str(error)) from None
 
 
 def on_sweep(rows):

@@ -1,7 +1,10 @@
 """Track bench: held outputs of the whole channel over the sensor sweep against the equation."""
 
+import csv
+import math
 import os
 import sys
+from pathlib import Path
 from concurrent.futures import ThreadPoolExecutor
 
 from . import spice
@@ -13,6 +16,7 @@ SENSOR_POINTS = [
 ]
 ZERO = (150, 150)
 PINS = ("cref", "dp", "dn")
+TABLE_COLUMNS = ["c_dp_pf", "c_dn_pf", "v_p", "v_n", "ideal_p", "ideal_n"]
 
 
 def jobs(default=2):
@@ -107,15 +111,44 @@ def tracking_error_max(rows, zero=ZERO):
     return max(abs(delta_error(row) - e_zero) for row in rows)
 
 
+def write_table(path, rows):
+    """track.csv: each sensor point with its held outputs and the equation's."""
+    with open(path, "w") as table:
+        table.write(",".join(TABLE_COLUMNS) + "\n")
+        for row in rows:
+            table.write("%g,%g,%.9f,%.9f,%.9f,%.9f\n" % (row["c_dp"], row["c_dn"], row["v_p"],
+                                                        row["v_n"], row["ideal_p"], row["ideal_n"]))
+
+
+def read_table(path):
+    """The rows of a track.csv, every column present and finite."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError("%s is missing" % path)
+    rows = []
+    with open(path, newline="") as table:
+        reader = csv.DictReader(table)
+        missing = [column for column in TABLE_COLUMNS if column not in (reader.fieldnames or [])]
+        if missing:
+            raise ValueError("%s has no column %s" % (path, ", ".join(missing)))
+        for number, line in enumerate(reader, start=2):
+            try:
+                values = [float(line[column]) for column in TABLE_COLUMNS]
+            except (TypeError, ValueError):
+                raise ValueError("%s line %d is garbled" % (path, number)) from None
+            if not all(math.isfinite(value) for value in values):
+                raise ValueError("%s line %d is not finite" % (path, number))
+            rows.append(dict(zip(["c_dp", "c_dn", "v_p", "v_n", "ideal_p", "ideal_n"], values)))
+    if not rows:
+        raise ValueError("%s holds no rows" % path)
+    return rows
+
+
 def main():
     corner = spice.Corner.from_environment()
     node, rows = sweep(corner)
     zero = [row for row in rows if (row["c_dp"], row["c_dn"]) == ZERO][0]
-    with open(corner.folder / "track.csv", "w") as table:
-        table.write("c_dp_pf,c_dn_pf,v_p,v_n,ideal_p,ideal_n\n")
-        for row in rows:
-            table.write("%g,%g,%.9f,%.9f,%.9f,%.9f\n" % (row["c_dp"], row["c_dn"], row["v_p"],
-                                                        row["v_n"], row["ideal_p"], row["ideal_n"]))
+    write_table(corner.folder / "track.csv", rows)
     with open(corner.folder / "nodecap.csv", "w") as table:
         table.write("pin,c_pf\n")
         for pin in PINS:

@@ -88,3 +88,17 @@ def test_node_charge_without_levels_fails():
     del result["closure_dp"]
     with pytest.raises(spice.SimulationError, match="closure"):
         track.node_from_results(result)
+
+
+def test_table_round_trip_and_garbled_table(tmp_path):
+    rows = [row(50, 250, 0.3e-3, 0.1e-3), row(150, 150, 0.2e-3, 0.2e-3)]
+    track.write_table(tmp_path / "track.csv", rows)
+    read = track.read_table(tmp_path / "track.csv")
+    assert [(r["c_dp"], r["c_dn"]) for r in read] == [(50, 250), (150, 150)]
+    assert read[0]["v_p"] == pytest.approx(1.5003, abs=1e-9)
+    assert track.tracking_error_max(read) == pytest.approx(track.tracking_error_max(rows), abs=1e-9)
+    (tmp_path / "bad.csv").write_text("c_dp_pf,c_dn_pf,v_p,v_n,ideal_p,ideal_n\n50,250,x,1,1,1\n")
+    with pytest.raises(ValueError, match="garbled"):
+        track.read_table(tmp_path / "bad.csv")
+    with pytest.raises(ValueError, match="missing"):
+        track.read_table(tmp_path / "none.csv")
