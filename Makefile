@@ -2,6 +2,7 @@ PYTHON ?= python3
 # the kit's PCells load in the Python that has the klayout module
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),/opt/eda/bin/python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+DRAWN := gd_switches gd_trim
 CORNERS := tt ss_cold ff_hot
 BENCH ?= track
 CORNER ?= tt
@@ -23,7 +24,7 @@ demo:
 test: layout unit signoff pending
 
 layout:
-	$(KLAYOUT_PYTHON) layout/core.py
+	@for cell in $(DRAWN); do $(KLAYOUT_PYTHON) layout/$$cell.py || exit 1; done
 
 # plots of the drawn cells for the datasheet
 layout-png: layout
