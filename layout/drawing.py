@@ -29,6 +29,9 @@ LAYERS = {
     "metal4_label": (50, 25), "metal5_label": (67, 25), "topmetal1_label": (126, 25),
 }
 
+# the kit's fillers skip these: the per-layer nofill markers and NoMetFiller
+NO_FILL = [(1, 23), (5, 23), (8, 23), (10, 23), (30, 23), (50, 23), (67, 23), (126, 23), (134, 23), (160, 0)]
+
 
 class Canvas:
     """One top cell and the calls that draw into it."""
@@ -53,6 +56,12 @@ class Canvas:
         trans = db.DTrans(rotation, mirror, db.DVector(x, y))
         self.top.insert(db.DCellInstArray(cell.cell_index(), trans))
         return cell
+
+    def no_fill(self, left, bottom, right, top):
+        """Keeps the chip's fill of every layer out of the box given."""
+        shape = db.DBox(min(left, right), min(bottom, top), max(left, right), max(bottom, top))
+        for layer in NO_FILL:
+            self.top.shapes(self.layout.layer(*layer)).insert(shape)
 
     def bbox(self, cell):
         return cell.dbbox()
