@@ -4,6 +4,8 @@ import sys
 from pathlib import Path
 
 CAPS_FILE = "trim_caps.txt"
+SHAPE_FILE = "trim_shape.txt"
+BIT_WEIGHTS = (1, 2, 4, 8, 16, 32)
 MAGNITUDES = range(64)
 SIGNS = (0, 1)
 
@@ -42,6 +44,46 @@ def read_caps(path):
     if missing:
         raise TrimDataError(f"{path}: {len(missing)} codes missing (sign/magnitude), first {missing[0]}")
     return caps
+
+
+def read_shape(path):
+    """{side: {weight: [(volts, farad), ...]}} with the capacitance that each bit alone adds to its
+    side over the pin range, from the trim_shape run. Side p is sign 0, side n sign 1."""
+    path = Path(path)
+    if not path.is_file():
+        raise TrimDataError(f"{path}: no such file")
+
+    measured = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            if len(words) != 4:
+                raise ValueError
+            sign, magnitude, volts, farad = int(words[0]), int(words[1]), float(words[2]), float(words[3])
+        except ValueError:
+            raise TrimDataError(f"{path}:{number}: expected sign, magnitude, volts, C: {line!r}") from None
+        if sign not in SIGNS or magnitude not in (0,) + BIT_WEIGHTS or not math.isfinite(farad):
+            raise TrimDataError(f"{path}:{number}: no such state or not finite: {line!r}")
+        if (sign, magnitude, volts) in measured:
+            raise TrimDataError(f"{path}:{number}: state given twice: {line!r}")
+        measured[sign, magnitude, volts] = farad
+
+    levels = sorted({volts for _, _, volts in measured})
+    shape = {}
+    for sign, side in zip(SIGNS, ("p", "n")):
+        shape[side] = {}
+        for weight in BIT_WEIGHTS:
+            curve = []
+            for volts in levels:
+                if (sign, weight, volts) not in measured or (sign, 0, volts) not in measured:
+                    raise TrimDataError(f"{path}: sign {sign}, magnitude {weight} or 0 is missing at {volts} V")
+                curve.append((volts, measured[sign, weight, volts] - measured[sign, 0, volts]))
+            shape[side][weight] = curve
+    if len(levels) < 3:
+        raise TrimDataError(f"{path}: {len(levels)} levels, too few for a curve")
+    return shape
 
 
 def signed_codes(caps):

@@ -27,6 +27,8 @@ class Parameters:
     vrefl: float
     node_charge: dict
     trim: dict
+    trim_level: float
+    trim_shape: dict
     closing_s2: list
     closing_s4: list
     residue_s1: float
@@ -44,6 +46,8 @@ class Parameters:
     def to_json(self):
         data = asdict(self)
         data["trim"] = {str(code): pair for code, pair in self.trim.items()}
+        data["trim_shape"] = {side: {str(weight): curve for weight, curve in bits.items()}
+                              for side, bits in self.trim_shape.items()}
         return json.dumps(data, indent=1, sort_keys=True)
 
     @classmethod
@@ -51,6 +55,9 @@ class Parameters:
         try:
             data = json.loads(text)
             data["trim"] = {int(code): tuple(pair) for code, pair in data["trim"].items()}
+            data["trim_shape"] = {side: {int(weight): [tuple(point) for point in curve]
+                                         for weight, curve in data["trim_shape"][side].items()}
+                                  for side in ("p", "n")}
             return cls(**data)
         except (KeyError, TypeError, ValueError) as error:
             raise ModelError("model parameters are incomplete or garbled: %s" % error) from None
@@ -69,6 +76,15 @@ def piecewise_linear(points, x):
         (x0, y0), (x1, y1) = points[index - 1], points[index]
         if x <= x1 or index == len(points) - 1:
             return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
+
+
+def integral(points, start, stop):
+    """Integral from start to stop of the straight lines between measured points."""
+    if stop < start:
+        return -integral(points, stop, start)
+    knots = [start] + [x for x, _ in sorted(points) if start < x < stop] + [stop]
+    return sum((x1 - x0) * (piecewise_linear(points, x0) + piecewise_linear(points, x1)) / 2
+               for x0, x1 in zip(knots, knots[1:]))
 
 
 def parabola_through(points, x):
@@ -91,18 +107,22 @@ def parabola_through(points, x):
 # the division
 
 def charge_left_after_division(v, c_ref, c_sensor, node_ref, node_sensor, closing, q_s1, q_open_sensor,
-                               vrefh, vrefl):
-    """C_ref (V - Vrefh) + Q_node,R(V) + C_X (V - Vrefl) + Q_node,X(V) + q_close(V) - q_S1 - q_open.
+                               vrefh, vrefl, trim_shape=()):
+    """C_ref (V - Vrefh) + Q_node,R(V) + C_X (V - Vrefl) + Q_trim(V) + Q_node,X(V) + q_close(V) - q_S1 - q_open.
 
     Charge is conserved from the openings of S1 and S3 (S5) to the end of the division, so this is
     zero at the divided voltage. node_ref and node_sensor are the on-chip charges from each pin's
-    reset level, and closing is the charge that S2 (S4) takes from the joined node as it closes."""
+    reset level, and closing is the charge that S2 (S4) takes from the joined node as it closes.
+    trim_shape holds, for each active trim bit, its capacitance less that at the trim table's level,
+    whose integral from Vrefl is Q_trim."""
     return (c_ref * (v - vrefh) + piecewise_linear(node_ref, v)
-            + c_sensor * (v - vrefl) + piecewise_linear(node_sensor, v)
+            + c_sensor * (v - vrefl) + sum(integral(curve, vrefl, v) for curve in trim_shape)
+            + piecewise_linear(node_sensor, v)
             + parabola_through(closing, v) - q_s1 - q_open_sensor)
 
 
-def divided_voltage(c_ref, c_sensor, node_ref, node_sensor, closing, q_s1, q_open_sensor, vrefh, vrefl):
+def divided_voltage(c_ref, c_sensor, node_ref, node_sensor, closing, q_s1, q_open_sensor, vrefh, vrefl,
+                    trim_shape=()):
     """The voltage at which the charge balance closes, by bisection over the measured range."""
     curves = [node_ref, node_sensor, closing]
     low = max(vrefl, max(min(x for x, _ in points) for points in curves) - REACH_V)
@@ -110,7 +130,7 @@ def divided_voltage(c_ref, c_sensor, node_ref, node_sensor, closing, q_s1, q_ope
 
     def balance(v):
         return charge_left_after_division(v, c_ref, c_sensor, node_ref, node_sensor, closing, q_s1,
-                                          q_open_sensor, vrefh, vrefl)
+                                          q_open_sensor, vrefh, vrefl, trim_shape)
 
     if not balance(low) < 0 < balance(high):
         raise ModelError("the divided voltage is outside the measured %.4g V to %.4g V" % (low, high))
@@ -169,6 +189,23 @@ def trim_pair(parameters, code):
     return parameters.trim[code]
 
 
+def trim_shape(parameters, code, side):
+    """C_bit(V) - C_bit(level) of each bit that the code turns on at this side. The sign puts the
+    magnitude on DP for a positive code and on DN for a negative one."""
+    if code == 0 or (code > 0) != (side == "p"):
+        return []
+    curves = []
+    for bit in range(6):
+        weight = 1 << bit
+        if abs(code) & weight:
+            measured = parameters.trim_shape[side].get(weight)
+            if measured is None:
+                raise ModelError("the trim bit of weight %d was not measured over the range" % weight)
+            at_level = piecewise_linear(measured, parameters.trim_level)
+            curves.append([(v, c - at_level) for v, c in measured])
+    return curves
+
+
 def side_output(parameters, c_d, side, code=0, c_ref=C_REF):
     """Buffered held output of one side, with each step of the cycle kept for the record."""
     p = parameters
@@ -177,7 +214,7 @@ def side_output(parameters, c_d, side, code=0, c_ref=C_REF):
     q_open = p.residue_s3 if side == "p" else p.residue_s5
     c_sensor = sensor_capacitance(c_d, trim_pair(p, code), trim_pair(p, 0), side)
     divided = divided_voltage(c_ref, c_sensor, p.node_charge["cref"], node_sensor, closing, p.residue_s1,
-                              q_open, p.vrefh, p.vrefl)
+                              q_open, p.vrefh, p.vrefl, trim_shape(p, code, side))
     held = held_voltage(divided, p.hold_step)
     drooped = held + droop_until_read(held, p.hold_leak, p.c_hold, p.hold_to_read)
     v_mid, error_mid = follower_mid_point(p)

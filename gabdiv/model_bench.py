@@ -1,14 +1,18 @@
 """Model bench: the model's parameters from block runs at the corner, and its dV against the
 transistor channel at five sensor values."""
 
+import json
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from . import dnl, model, spice, track
+from . import dnl, model, records, spice, track
 
 POINTS = [(50, 250), (100, 200), (150, 150), (200, 100), (250, 50)]
+# near the ends of the trim range on both halves, (C_D+, C_D-, code)
+TRIMMED_POINTS = [(144, 156, 48), (158, 142, -63)]
 PARAMETER_FILE = "model_parameters.json"
+FIGURE_FILE = "model_figures.json"
 LEVEL = re.compile(r"_(\d)v(\d\d)_")
 
 CLOSING = ["q_close_s2_1v15_fc", "q_close_s2_1v50_fc", "q_close_s2_1v93_fc",
@@ -44,7 +48,15 @@ def trim_caps(corner):
         raise spice.SimulationError(str(error)) from None
 
 
-def parameters(corner, node_charge, closing, hold, buffer, noise, trim):
+def trim_shape(corner):
+    block_run(corner, "trim_shape", "trim_shape.sp", [])
+    try:
+        return dnl.read_shape(corner.folder / "trim_shape" / dnl.SHAPE_FILE)
+    except dnl.TrimDataError as error:
+        raise spice.SimulationError(str(error)) from None
+
+
+def parameters(corner, node_charge, closing, hold, buffer, noise, trim, shape):
     return model.Parameters(
         corner=corner.name,
         temp=corner.temp,
@@ -52,6 +64,8 @@ def parameters(corner, node_charge, closing, hold, buffer, noise, trim):
         vrefl=corner.vrefl,
         node_charge=node_charge,
         trim=trim,
+        trim_level=records.zero_level(),
+        trim_shape=shape,
         closing_s2=curve(closing, CLOSING[0:3], 1e-15),
         closing_s4=curve(closing, CLOSING[3:6], 1e-15),
         residue_s1=closing["q_s1_fc"] * 1e-15,
@@ -68,13 +82,13 @@ def parameters(corner, node_charge, closing, hold, buffer, noise, trim):
     )
 
 
-def compare(parameters, measured):
-    """Rows of the model beside the transistors at each point, in volts."""
+def compare(parameters, points, measured):
+    """Rows of the model beside the transistors at each (C_D+, C_D-, code), in volts."""
     rows = []
-    for (c_dp, c_dn), (v_p, v_n) in zip(POINTS, measured):
-        side_p = model.side_output(parameters, c_dp * 1e-12, "p")
-        side_n = model.side_output(parameters, c_dn * 1e-12, "n")
-        rows.append({"c_dp": c_dp, "c_dn": c_dn, "v_p": v_p, "v_n": v_n,
+    for (c_dp, c_dn, code), (v_p, v_n) in zip(points, measured):
+        side_p = model.side_output(parameters, c_dp * 1e-12, "p", code)
+        side_n = model.side_output(parameters, c_dn * 1e-12, "n", code)
+        rows.append({"c_dp": c_dp, "c_dn": c_dn, "code": code, "v_p": v_p, "v_n": v_n,
                      "model_p": side_p["output"], "model_n": side_n["output"],
                      "divided_p": side_p["divided"], "divided_n": side_n["divided"],
                      "held_p": side_p["held"], "held_n": side_n["held"]})
@@ -92,53 +106,58 @@ def dv_deviation_max(rows):
 
 def main():
     corner = spice.Corner.from_environment()
+    points = [(c_dp, c_dn, 0) for c_dp, c_dn in POINTS] + TRIMMED_POINTS
     with ThreadPoolExecutor(max_workers=track.jobs()) as pool:
-        point_jobs = [pool.submit(track.run_point, corner, c_dp, c_dn) for c_dp, c_dn in POINTS]
+        point_jobs = [pool.submit(track.run_point, corner, c_dp, c_dn, code) for c_dp, c_dn, code in points]
         node_job = pool.submit(track.node_capacitance, corner)
         closing_job = pool.submit(block_run, corner, "closing", "closing.sp", CLOSING)
         hold_job = pool.submit(block_run, corner, "sh_step", "sh_step.sp", HOLD)
         buffer_job = pool.submit(block_run, corner, "buf_ac", "buf_ac.sp", BUFFER)
         noise_job = pool.submit(block_run, corner, "noise", "noise.sp", NOISE)
         trim_job = pool.submit(trim_caps, corner)
+        shape_job = pool.submit(trim_shape, corner)
         node, node_charge, closure = node_job.result()
         closing, hold, buffer, noise = (closing_job.result(), hold_job.result(), buffer_job.result(),
                                         noise_job.result())
-        found = parameters(corner, node_charge, closing, hold, buffer, noise, trim_job.result())
+        found = parameters(corner, node_charge, closing, hold, buffer, noise, trim_job.result(),
+                           shape_job.result())
         measured = [job.result() for job in point_jobs]
     (corner.folder / PARAMETER_FILE).write_text(found.to_json() + "\n")
 
-    rows = compare(found, measured)
+    rows = compare(found, points, measured)
+    plain = [row for row in rows if row["code"] == 0]
+    trimmed = [row for row in rows if row["code"] != 0]
     with open(corner.folder / "model.csv", "w") as table:
-        table.write("c_dp_pf,c_dn_pf,v_p,v_n,model_p,model_n,divided_p,divided_n,held_p,held_n\n")
+        table.write("c_dp_pf,c_dn_pf,code,v_p,v_n,model_p,model_n,divided_p,divided_n,held_p,held_n\n")
         for row in rows:
-            table.write("%g,%g,%s\n" % (row["c_dp"], row["c_dn"], ",".join(
+            table.write("%g,%g,%d,%s\n" % (row["c_dp"], row["c_dn"], row["code"], ",".join(
                 "%.9f" % row[key] for key in ["v_p", "v_n", "model_p", "model_n", "divided_p", "divided_n",
                                               "held_p", "held_n"])))
     for row in rows:
-        print("C_D+ %3g pF, C_D- %3g pF: dV transistors %9.4f mV, model %9.4f mV, V(D+) off by %+.4f mV, "
-              "V(D-) by %+.4f mV" % (row["c_dp"], row["c_dn"], (row["v_n"] - row["v_p"]) * 1e3,
+        print("C_D+ %3g pF, C_D- %3g pF, code %+3d: dV transistors %9.4f mV, model %9.4f mV, V(D+) off by "
+              "%+.4f mV, V(D-) by %+.4f mV" % (row["c_dp"], row["c_dn"], row["code"], (row["v_n"] - row["v_p"]) * 1e3,
                                     (row["model_n"] - row["model_p"]) * 1e3, (row["model_p"] - row["v_p"]) * 1e3,
                                     (row["model_n"] - row["v_n"]) * 1e3), file=sys.stderr)
 
     v_mid, error_mid = model.follower_mid_point(found)
-    print("dev_max_mv = %.4f" % (dv_deviation_max(rows) * 1e3))
-    print("out_dev_max_mv = %.4f" % (output_deviation_max(rows) * 1e3))
-    print("cnode_cref_pf = %.4f" % (node["cref"] * 1e12))
-    print("cnode_dp_pf = %.4f" % (node["dp"] * 1e12))
-    print("cnode_dn_pf = %.4f" % (node["dn"] * 1e12))
-    for pin in track.PINS:
-        print("nodecap_closure_%s_fc = %.4f" % (pin, closure[pin] * 1e15))
-    for name in CLOSING:
-        print("%s = %.4f" % (name, closing[name]))
-    for name in HOLD:
-        print("%s = %.5g" % (name, hold[name]))
-    for name in BUFFER:
-        print("%s = %.5g" % (name, buffer[name]))
-    print("offset_uv = %.4f" % (model.follower_offset(v_mid, error_mid, found.a0) * 1e6))
-    print("buffer_noise_uv = %.4f" % (found.buffer_noise * 1e6))
-    print("noise_uv = %.4f" % (model.noise_rms(found.temp, found.c_hold, found.buffer_noise) * 1e6))
-    print("trim_lsb_ff = %.4f" % ((found.trim[63][0] - found.trim[0][0]) / 63 * 1e15))
-
+    figures = {"dev_max_mv": dv_deviation_max(plain) * 1e3,
+               "out_dev_max_mv": output_deviation_max(plain) * 1e3,
+               "trim_dev_max_mv": dv_deviation_max(trimmed) * 1e3}
+    figures.update(("cnode_%s_pf" % pin, node[pin] * 1e12) for pin in track.PINS)
+    figures.update(("nodecap_closure_%s_fc" % pin, closure[pin] * 1e15) for pin in track.PINS)
+    figures.update((name, closing[name]) for name in CLOSING)
+    figures.update((name, hold[name]) for name in HOLD)
+    figures.update((name, buffer[name]) for name in BUFFER)
+    figures.update({
+        "offset_uv": model.follower_offset(v_mid, error_mid, found.a0) * 1e6,
+        "buffer_noise_uv": found.buffer_noise * 1e6,
+        "noise_uv": model.noise_rms(found.temp, found.c_hold, found.buffer_noise) * 1e6,
+        "ktc_uv": model.noise_rms(found.temp, found.c_hold, 0.0) * 1e6,
+        "trim_lsb_ff": (found.trim[63][0] - found.trim[0][0]) / 63 * 1e15,
+    })
+    (corner.folder / FIGURE_FILE).write_text(json.dumps(figures, indent=1) + "\n")
+    for name, value in figures.items():
+        print("%s = %.6g" % (name, value))
 
 if __name__ == "__main__":
     try:

@@ -1,5 +1,7 @@
 """Long records of the channel model at each corner, from the parameters of the model bench."""
 
+import json
+import math
 import re
 import subprocess
 import sys
@@ -61,6 +63,35 @@ def load_parameters(path):
     except model.ModelError as error:
         raise RecordError("%s: %s" % (path, error)) from None
     return parameters
+
+
+# figures of the model bench's own run at each corner, with their heading in the records
+BENCH_FIGURES = [
+    ("dev_max_mv", "agreement, code 0 (mV)"), ("trim_dev_max_mv", "agreement, trimmed (mV)"),
+    ("noise_uv", "noise (µV rms)"), ("ktc_uv", "kT/C_H (µV)"), ("ch_pf", "C_H (pF)"),
+    ("a0_db", "A0 (dB)"), ("cmrr_db", "CMRR (dB)"), ("offset_uv", "follower offset (µV)"),
+    ("trim_lsb_ff", "trim LSB (fF)"), ("q_close_s2_1v50_fc", "S2 closing at 1.5 V (fC)"),
+    ("dv_1v50_mv", "S/H step at 1.5 V (mV)"),
+]
+
+
+def figure_file(run_folder, corner):
+    return Path(run_folder) / "spec" / "model" / corner / "model_figures.json"
+
+
+def load_figures(path):
+    """The model bench's figures, each one present and finite."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError("%s is missing" % path)
+    try:
+        figures = json.loads(path.read_text())
+        values = {name: float(figures[name]) for name, _ in BENCH_FIGURES}
+    except (KeyError, TypeError, ValueError) as error:
+        raise RecordError("%s is incomplete or garbled: %s" % (path, error)) from None
+    if not all(math.isfinite(value) for value in values.values()):
+        raise RecordError("%s holds a figure that is not finite" % path)
+    return values
 
 
 def extracted_cells(path):
@@ -232,6 +263,15 @@ def summary(records, sources, commit, dirty, tracking_limit, zero_trim_limit):
         lines.append("| %s | %s | %s | %s |" % (record["corner"], source["parameters"],
                                                 ", ".join(source["extracted"]) or "none", state))
 
+    lines += ["", "## Model bench", "",
+              "Each corner's model bench compares the model with the transistor channel at five sensor values with "
+              "trim code 0 and at two trimmed points (144/156 pF with code +48 and 158/142 pF with code -63), and "
+              "prints the parameters of its block runs. The figures below are those of the runs named above.", "",
+              "| figure | %s |" % " | ".join(record["corner"] for record in records),
+              "|---|%s" % ("---|" * len(records))]
+    for name, heading in BENCH_FIGURES:
+        lines.append("| %s | %s |" % (heading, " | ".join("%.4g" % record["figures"][name] for record in records)))
+
     lines += ["", "## Tracking", "",
               "The tracking error is the dV error against the equation, less its error at 150/150 pF, over C_D+ "
               "and C_D- from 50 pF to 250 pF in 10 pF steps. The equation uses the node capacitance that the "
@@ -306,7 +346,8 @@ def main(argv):
         if parameters[-1].corner != corner:
             raise RecordError("%s holds corner %s" % (path, parameters[-1].corner))
         sources[corner] = {"parameters": str(path),
-                           "extracted": extracted_cells(path.parent / "cells.spice")}
+                           "extracted": extracted_cells(path.parent / "cells.spice"),
+                           "figures": load_figures(figure_file(run_folder, corner))}
 
     records = []
     for found in parameters:
@@ -314,6 +355,7 @@ def main(argv):
             record = corner_record(found, v_zero, tracking_limit, zero_trim_limit)
         except (model.ModelError, ValueError) as error:
             raise RecordError("%s: %s" % (found.corner, error)) from None
+        record["figures"] = sources[found.corner]["figures"]
         write_tables(record, RECORDS)
         records.append(record)
 

@@ -103,3 +103,38 @@ def test_command_fails_on_missing_file(tmp_path, monkeypatch):
     with pytest.raises(SystemExit) as exit_info:
         dnl.main()
     assert "no such file" in str(exit_info.value.code)
+
+
+def write_shape(path, extra=0.01e-12, skip=None):
+    lines = []
+    for sign in (0, 1):
+        for magnitude in (0, 1, 2, 4, 8, 16, 32):
+            for volts in (0.5, 1.0, 1.5):
+                if (sign, magnitude, volts) == skip:
+                    continue
+                bump = extra if (sign, volts) == (1, 0.5) else 0.0
+                lines.append(f"{sign} {magnitude} {volts} {0.6e-12 + magnitude * 0.25e-12 + bump * magnitude}")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_shape_of_each_bit(tmp_path):
+    shape = dnl.read_shape(write_shape(tmp_path / "shape.txt"))
+    assert shape["p"][4] == [(0.5, pytest.approx(1e-12)), (1.0, pytest.approx(1e-12)), (1.5, pytest.approx(1e-12))]
+    # the bump is on the dn half only, in proportion to the weight
+    assert shape["n"][8][0][1] - shape["n"][8][1][1] == pytest.approx(0.08e-12)
+    assert shape["p"][8][0][1] == pytest.approx(shape["p"][8][1][1])
+
+
+def test_shape_missing_state(tmp_path):
+    with pytest.raises(dnl.TrimDataError):
+        dnl.read_shape(write_shape(tmp_path / "shape.txt", skip=(1, 0, 1.0)))
+
+
+def test_shape_garbled(tmp_path):
+    path = write_shape(tmp_path / "shape.txt")
+    path.write_text(path.read_text() + "0 4 1.2 many\n")
+    with pytest.raises(dnl.TrimDataError):
+        dnl.read_shape(path)
+    with pytest.raises(dnl.TrimDataError):
+        dnl.read_shape(tmp_path / "none.txt")

@@ -10,6 +10,11 @@ def linear_node(capacitance, reset):
     return [(v, capacitance * (v - reset)) for v in (reset, 1.0, 1.5, 2.0)]
 
 
+def flat_bit(low=0.25e-12, high=0.25e-12):
+    """A bit of 0.25 pF at the trim level, adding low below 1.0 V and high from 1.2 V up."""
+    return [(0.5, low), (1.0, low), (1.2, high), (2.2, high)]
+
+
 def ideal(**changes):
     """Parameters of a channel that follows the equation exactly."""
     values = dict(
@@ -17,6 +22,7 @@ def ideal(**changes):
         node_charge={"cref": linear_node(0.3e-12, 2.5), "dp": linear_node(6e-12, 0.5),
                      "dn": linear_node(6e-12, 0.5)},
         trim={0: (1e-12, 1e-12), 1: (1.25e-12, 1e-12), -1: (1e-12, 1.25e-12)},
+        trim_level=1.4, trim_shape={side: {1: flat_bit()} for side in ("p", "n")},
         closing_s2=[(1.15, 0.0), (1.5, 0.0), (1.93, 0.0)],
         closing_s4=[(1.15, 0.0), (1.5, 0.0), (1.93, 0.0)],
         residue_s1=0.0, residue_s3=0.0, residue_s5=0.0,
@@ -76,6 +82,33 @@ def test_trim_adds_to_the_side_it_names():
     assert plus == pytest.approx(equation(150e-12) - equation(150.25e-12), rel=1e-3)
 
 
+def test_trim_charge_over_the_swing():
+    # 0.01 pF more below 1.0 V and 0.011 pF more by 1.2 V add 6.1 fC to the side that takes the code
+    shape = {"p": {1: flat_bit(low=0.26e-12)}, "n": {1: flat_bit()}}
+    base = model.side_output(ideal(), 150e-12, "p", 1)["divided"]
+    shaped = model.side_output(ideal(trim_shape=shape), 150e-12, "p", 1)["divided"]
+    total = 125e-12 + 0.3e-12 + 150e-12 + 2e-12 + 6e-12 + 0.25e-12
+    assert shaped - base == pytest.approx(-(0.01e-12 * 0.5 + 0.01e-12 * 0.2 / 2) / total, rel=1e-3)
+
+    # the other half and code 0 keep their charge
+    assert model.side_output(ideal(trim_shape=shape), 150e-12, "n", -1)["divided"] == pytest.approx(
+        model.side_output(ideal(), 150e-12, "n", -1)["divided"], abs=1e-12)
+    assert model.side_output(ideal(trim_shape=shape), 150e-12, "p", -1)["divided"] == pytest.approx(
+        model.side_output(ideal(), 150e-12, "p", -1)["divided"], abs=1e-12)
+
+
+def test_unmeasured_trim_bit_fails():
+    with pytest.raises(model.ModelError):
+        model.delta_v(ideal(trim={0: (1e-12, 1e-12), 2: (1.5e-12, 1e-12)}), 150e-12, 150e-12, 2)
+
+
+def test_integral_of_lines():
+    line = [(0.0, 0.0), (1.0, 2.0), (2.0, 2.0)]
+    assert model.integral(line, 0.0, 2.0) == pytest.approx(3.0)
+    assert model.integral(line, 0.5, 1.5) == pytest.approx(1.75)
+    assert model.integral(line, 1.5, 0.5) == pytest.approx(-1.75)
+
+
 def test_unmeasured_trim_code_fails():
     with pytest.raises(model.ModelError):
         model.delta_v(ideal(), 150e-12, 150e-12, 5)
@@ -131,7 +164,9 @@ def test_deviation_needs_the_same_points():
 
 def test_parameters_round_trip_and_garbled_file():
     parameters = ideal()
-    assert model.Parameters.from_json(parameters.to_json()).trim == parameters.trim
+    again = model.Parameters.from_json(parameters.to_json())
+    assert again.trim == parameters.trim
+    assert again.trim_shape == parameters.trim_shape
     with pytest.raises(model.ModelError):
         model.Parameters.from_json('{"corner": "tt"}')
     with pytest.raises(model.ModelError):

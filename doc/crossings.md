@@ -44,10 +44,10 @@ build/signoff/crossings/. The run of the tables below took 10 min 47 s on 8 core
     signoff sim signoff/gabdiv.toml power closing sh_step buf_ac settle trim_dnl --corner ss_cold --at temp=70 -j 3 --out build/signoff/crossings/ss_hot
 
 `python3 -m gabdiv.crossings` then reads the figures from the printed output of each run and
-gives the tables below and the worst cases. The decks of sh_step and trim_dnl carry their own
-`.param vdd=3.3`, and signoff appends the corner's value after it, which ngspice takes as the
-last definition, so their figures follow `--at vdd` (trim_dnl moves from 0.0016533 to 0.0016772
-LSB between ss_cold and ss_3v6_cold).
+gives the tables below and the worst cases. No bench defines vdd itself. Every deck takes it
+from the corner header that signoff writes ahead of it, which carries the value that `--at vdd`
+sets, so every figure follows it (trim_dnl moves from 0.0016533 to 0.0016772 LSB between ss_cold
+and ss_3v6_cold).
 
 ## Figures
 

@@ -6,9 +6,11 @@ voltage V is the root of
 
     C_ref (V − Vrefh) + Q_R(V) + C_X (V − Vrefl) + Q_X(V) + q_close(V) − q_S1 − q_S3 = 0
 
-where C_X = C_D + C_DP + C_trim(code) − C_trim(0), Q_R and Q_X are the on-chip charges of the CREF
+where C_X = C_D + C_DP + C_trim(code) − C_trim(0) at the zero-pressure level, Q_R and Q_X are the on-chip charges of the CREF
 and sensor pins from their reset levels, q_close is the charge that S2 (S4) takes from the joined
 node as it closes, and q_S1 and q_S3 (q_S5) are the residues that the openings leave on each side.
+A trimmed side adds the charge Q_trim(V), the integral from Vrefl to V of each active bit's
+capacitance less its value at the zero-pressure level, so the trim counts over the pin's real swing.
 The held voltage is V plus the S/H step at V, the hold leakage adds I_leak t/C_H until the output
 is read 2 µs into the hold, and the follower gives
 
@@ -31,17 +33,34 @@ run folder.
 | A0, CMRR, follower error at 1.15 V, 1.5 V and 1.93 V | gd_buf with gd_bias | benches/buf_ac.sp |
 | buffer output noise | gd_buf with gd_bias | benches/noise.sp |
 | C_trim(code) at DP and DN for every code | gd_trim | benches/trim_dnl.sp |
+| capacitance of each bit alone on its side from 0.5 V to 2.2 V | gd_trim | benches/trim_shape.sp |
 
 Curves between measured points are straight lines (node charge, leakage) or the parabola through
 the three points (closing charge, S/H step). V_os is the offset that reproduces the follower error
 at 1.5 V, and the errors at 1.15 V and 1.93 V are left as a check of the follower equation. The
 bench then runs the channel on transistors at (50, 250), (100, 200), (150, 150), (200, 100) and
 (250, 50) pF and prints model.dev_max_mv, the worst |ΔV model − ΔV transistors|, and
-out_dev_max_mv, the worst difference of either output.
+out_dev_max_mv, the worst difference of either output. Two trimmed points near the ends of the trim
+range, (144, 156) pF with code +48 and (158, 142) pF with code −63, give trim_dev_max_mv, which the
+project row model_trim_agree holds to 0.05 mV. The bench also writes its figures to
+model_figures.json, from which `make records` takes them for each corner.
 
 ## Agreement
 
-AGREEMENT
+The run of `signoff sim signoff/gabdiv.toml model --corner tt` on 23 Dec 2026 (gd_switches and
+gd_trim extracted, gd_bias, gd_sh and gd_buf from their schematics) gave:
+
+| figure | tt |
+|---|---|
+| dev_max_mv, five points with code 0 | 0.0091 mV |
+| out_dev_max_mv | 0.0347 mV |
+| trim_dev_max_mv, two trimmed points | 0.0031 mV |
+| noise_uv | 56.8 µV |
+| ktc_uv | 28.8 µV |
+
+Both outputs of the model sit about 0.03 mV above the transistors, an offset that cancels in ΔV.
+The figures at ss_cold and ff_hot come from `make records` and stand in the model records, which
+name their run.
 
 ## Design notes
 
@@ -62,3 +81,15 @@ The steps first went from 1.4 V down to 1.0 V and then straight up to 1.6 V, and
 step agrees with the small-signal run within 0.008 pF. The charge on return to 1.4 V differs from
 that of the first ramp by 0.9 fC on DP and DN (printed as nodecap_closure_dp_fc), 0.01 % of the
 swing.
+
+**Trim charge over the swing.** The model first took each trim code's capacitance from trim_dnl,
+an AC measurement at the zero-pressure level (1.4 V), and multiplied it by the swing from Vrefl.
+Out of sample it missed the transistors by −0.031 mV at 146/154 pF with code +32 and by −0.083 mV
+at 62/238 pF with code +63, and its error grew about 1 µV per code. A small-signal run of the
+schematic gd_trim at tt from 0.5 V to 2.0 V showed the cause. The idle units' transmission gates
+load the pin by 22 fF more above 1.2 V, where their pmos turns on, so a trim step measured at
+1.4 V reads 0.12 % less than its charge over the swing from 0.5 V to 1.4 V (15.537 pF against
+15.555 pF for code 63). benches/trim_shape.sp now measures each bit alone on its side over the
+range, and the model integrates each active bit's difference from its value at 1.4 V. In the
+model bench at tt the two trimmed points moved from −0.039 mV and +0.055 mV (model less
+transistors, without the bit curves) to +0.003 mV and −0.001 mV.
