@@ -259,9 +259,11 @@ def draw_gd_switches():
     # straps and pins
     node_low = bottom["far"]["n"]["node"] - 0.3
     node_high = middle["far"]["p"]["node"] + 0.3
+    node_middle = (node_low + node_high) / 2
     for pen, node, phases in ((sides[0], "DN", ("S5", "S4")), (sides[1], "DP", ("S3", "S2"))):
         pen.box("metal3", x_pin - 0.5, node_low, x_pin + 0.5, node_high)
-        pen.label("metal3_label", node, x_pin, (node_low + node_high) / 2)
+        pen.box("metal3", x_pin, node_middle - 0.5, x_edge, node_middle + 0.5)
+        pen.label("metal3_label", node, x_edge - 0.2, node_middle)
         for x in (x_vdd, x_vss):
             pen.box("metal3", x - 0.5, 0, x + 0.5, height)
         for name, block in zip(phases, (bottom, middle)):
@@ -278,6 +280,7 @@ def draw_gd_switches():
 
     # one thick-oxide region over every device and tap
     canvas.box("thickox", -x_edge, 0, x_edge, height)
+    canvas.no_fill(-x_edge, 0, x_edge, height)
     return canvas
 
 

@@ -404,6 +404,31 @@ def trim_sign_buffer(canvas):
     half.hline("metal2", trim_b_track(TRIM_B_MIDDLE), sign_bar_x, buffer_n[2], 0.3)
 
 
+def trim_pins(canvas):
+    """Every pin on the cell's edge: DP and DN left and right on TopMetal1, the supplies on the
+    tap rings' Metal1 at the left, the trim bits on Metal4 drops to the bottom."""
+    box = canvas.top.dbbox()
+    left, right, bottom = box.left, box.right, box.bottom
+
+    for sign, name in ((-1, "DP"), (1, "DN")):
+        edge = right if sign > 0 else left
+        canvas.box("topmetal1", sign * 190.0, -37.2, edge, -35.2)
+        canvas.label("topmetal1_label", name, edge - sign * 0.5, -36.2)
+
+    for name, y in (("VSS", (TRIM_NRING_BOTTOM + TRIM_NRING_TOP) / 2), ("VDD", (TRIM_PRING_BOTTOM + TRIM_PRING_TOP) / 2)):
+        canvas.box("metal1", left, y - 0.5, -TRIM_RING_X + 0.5, y + 0.5)
+        canvas.label("metal1_label", name, left + 0.3, y)
+
+    drops = [(f"T{bit}", -2.0 + 0.8 * bit, trim_b_track(bit)) for bit in range(6)]
+    drops.append(("T6", TRIM_T6_X + 0.3, trim_b_track(TRIM_B_MIDDLE)))
+    for name, x, y in drops:
+        for layer, size in (("via2", 0.19), ("metal3", 0.4), ("via3", 0.19), ("metal4", 0.4)):
+            canvas.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+        canvas.box("metal2", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+        canvas.box("metal4", x - 0.15, bottom, x + 0.15, y)
+        canvas.label("metal4_label", name, x, bottom + 0.3)
+
+
 def draw_gd_trim():
     canvas = Canvas("gd_trim")
     for side in (1, -1):
@@ -418,14 +443,9 @@ def draw_gd_trim():
     canvas.box("nwell", -TRIM_RING_X - 0.62, TRIM_PRING_BOTTOM - 0.62, TRIM_RING_X + 0.62, TRIM_PRING_TOP + 0.62)
     canvas.box("thickox", -TRIM_RING_X - 1.5, TRIM_PRING_BOTTOM - 1.5, TRIM_RING_X + 1.5, TRIM_NRING_TOP + 1.0)
 
-    # ports
-    canvas.label("topmetal1_label", "DP", trim_channel(0), -25.0)
-    canvas.label("topmetal1_label", "DN", -trim_channel(0), -25.0)
-    canvas.label("metal2_label", "VSS", -170.0, trim_a_track("vss"))
-    canvas.label("metal2_label", "VDD", -170.0, trim_c_track("vdd"))
-    for bit in range(6):
-        canvas.label("metal2_label", f"T{bit}", 0.0, trim_b_track(bit))
-    canvas.label("metal2_label", "T6", TRIM_T6_X, trim_b_track(TRIM_B_MIDDLE))
+    trim_pins(canvas)
+    box = canvas.top.dbbox()
+    canvas.no_fill(box.left, box.bottom, box.right, box.top)
     return canvas
 
 
