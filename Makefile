@@ -30,6 +30,7 @@ layout:
 layout-png: layout
 	$(KLAYOUT_PYTHON) layout/render.py gd_switches doc/layout_gd_switches.png
 	$(KLAYOUT_PYTHON) layout/render.py gd_trim doc/layout_gd_trim.png
+	$(KLAYOUT_PYTHON) layout/render.py gd_sh doc/layout_gd_sh.png
 
 unit:
 	$(PYTHON) -m pytest -q tests

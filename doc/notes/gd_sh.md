@@ -112,6 +112,81 @@ largest current.
 The hold nodes reach their operating point without rshunt as described in the whole-channel
 simulation notes, section Operating point with floating nodes.
 
+## Layout
+
+`layout/gd_sh.py` draws the cell from the kit's sg13_hv PCells and plain shapes. The cell is
+62.2 µm wide and 71.3 µm high (4442 µm²), and the hold capacitor takes the upper 59 µm of it. Its
+side is the constant `HOLD_CAP_SIDE` of the script, and the device columns are placed from the
+capacitor's right edge.
+
+| part | place |
+|---|---|
+| C_H (cap_cmim, 57.7 µm square) | x 1.0 µm to 58.7 µm, y 13.0 µm to 70.7 µm |
+| VSS rail with its ptap strip | y 11.0 µm to 11.8 µm, full width |
+| NMOS row (drivers, bottom switch, track switch) | bottoms at y 7.8 µm |
+| six Metal2 tracks (VDD, track_gate_p, IN, HOLD, track_gate_n, VSS and bottom) | y 4.3 µm to 7.3 µm |
+| PMOS row (drivers, track switch) in one n-well | y 2.8 µm to 3.8 µm |
+| VDD rail with its ntap strip | y 0.6 µm to 1.4 µm, full width |
+
+Along the strip below the capacitor, from left to right, stand the SHT driver pair (x 46.4 µm),
+the second driver pair (x 48.9 µm), the bottom-plate switch (x 51.4 µm) with its Metal5 riser to
+the bottom plate (x 53.4 µm), a VSS shield on Metal3 (x 54.6 µm), the IN lead (x 56.0 µm), the
+track switch (x 57.2 µm) and the HOLD via stack (x 60.75 µm). Left of the drivers the strip holds
+only the two rails. Each device has one finger, and every gate is contacted on the side away from
+the tracks and reaches its track on Metal3. The track switch's two devices stand one above the
+other with IN on their left column and HOLD on their right, so its gate tracks arrive from the
+drivers' side and end at its gates. HOLD leaves the capacitor on its right edge, away from the
+phase pins, as a TopMetal1 strap down to the via stack, which drops to the short Metal2 HOLD track
+and the HOLD pin. The shield stands between the HOLD side and the phase lines, the drivers and the
+bottom-plate riser. One thick-oxide region covers the strip.
+
+| pin | layer | edge |
+|---|---|---|
+| SHT | Metal3 | bottom, x 46.97 µm |
+| SHB | Metal3 | bottom, x 51.97 µm |
+| IN | Metal3 | bottom, x 56.0 µm |
+| HOLD | Metal2 | right, y 6.1 µm |
+| VDD | Metal1 rail | left and right, y 0.6 µm to 1.4 µm |
+| VSS | Metal1 rail | left and right, y 11.0 µm to 11.8 µm |
+
+The track switch keeps the PCells' one-finger diffusion of 0.34 µm on its HOLD side, the smallest
+in the cell. The schematic's junction areas already equal the drawn diffusions, so the schematic
+is unchanged. Magic extracts the schematic's seven MOS devices and the capacitor. The bottom
+plate carries 31.9 fF to VSS, which the schematic never had. HOLD carries 0.43 fF to VSS and
+0.15 fF to the bottom node, and Magic finds no coupling from HOLD to SHT, SHB, either gate track
+or IN. The kit's fill-exclusion markers cover the capacitor, and every marker but Activ's covers
+the strip from the shield to the right edge (see Design failures).
+
+`signoff run signoff/gd_sh.toml -j 2` ended SIGNOFF PASS on 23 Dec 2026: DRC clean, LVS matched,
+and both rows met at every corner on the extracted cell. The whole run took 74 s. The follower and
+its bias come from their schematics, through the configuration's SPICE includes. The droop bench
+(`benches/sh_droop.sp`) runs two copies of the cell with IN at 1.15 V and 1.93 V, each with its
+follower and ADC load, and prints the larger drift of HOLD from 1 µs to 21 µs of hold. The held
+step comes from the sh_step bench described above.
+
+| corner | dv_1v15_mv | dv_1v50_mv | dv_1v93_mv | step_spread_mv, extracted | step_spread_mv, schematic | leak_pa | droop_uv, extracted | droop_uv, schematic |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.1963 | 0.2231 | 0.2775 | 0.081 | 0.077 | 0.010 | 0.020 | 0.040 |
+| ss_cold | 0.1793 | 0.1972 | 0.2315 | 0.052 | 0.044 | 0.006 | 0.002 | 0.006 |
+| ff_hot | 0.2313 | 0.2726 | 0.3417 | 0.110 | 0.100 | 0.336 | 1.49 | 4.31 |
+
+The schematic spreads are those of the Results section. The schematic droop comes from
+`signoff sim signoff/gd_sh.toml droop --corner tt,ss_cold,ff_hot --schematic -j 2`. On the
+extracted cell, which adds the bottom plate's 31.9 fF and the wiring to the schematic, the common
+step is about 0.02 mV higher and the spread 0.004 mV to 0.010 mV higher, so the spread stays under
+a third of its 0.3 mV budget. The droop falls on the
+extracted cell because signoff gives each extracted MOS pre_layout=0, and the kit's card then
+shortens the gate overlap by 10 nm. The gate-induced leak at the track switch's PMOS falls from
+0.98 pA to 0.35 pA at ff_hot, which a manual run of both decks with the device currents saved
+showed. A manual run of the droop deck with gmin of 1e-16 and 1e-17 moved no figure by more than
+0.02 nV at tt and ff_hot.
+
+With the layout key of gd_sh in the channel's configuration, `signoff sim signoff/gabdiv.toml
+sh_step --corner tt -j 2` printed the same figures as the gd_sh configuration at tt (spread
+0.081 mV). The channel's droop bench stops on the extracted cell, because it probes the devices
+of gd_sh by their schematic names (xmn, xmp, xch), which the extracted netlist numbers afresh. Its
+run at tt with that probing removed by hand gave 0.0095 µV, against 0.025 µV on the schematic.
+
 ## Design notes
 
 **Leak read from gmin.** The first transient of sh_step at tt showed HOLD drifting by 2.3 pA
@@ -142,3 +217,10 @@ source did not change the step. With the follower on HOLD, a narrower PMOS gives
 with 0.6 µm, 0.077 mV with 1 µm, 0.128 mV with 1.5 µm, manual runs of the bench with the PMOS width
 changed). The 1 µm device was kept, because the tracking row holds with a wide margin and a
 narrower PMOS raises the on-resistance at the top of the range, and the width was not chosen again.
+
+**Fill marker over the gates.** With the kit's fill-exclusion markers drawn over the track switch,
+LVS found the gates of both switch devices open while DRC passed. Magic reads the Activ marker
+(1/23) as obsactive, which it paints into the plane that holds diffusion, poly and their contacts,
+so the gate contacts under it were lost. The other markers left the extraction unchanged when
+each was drawn alone. The strip therefore gets every marker but Activ's, and the capacitor, which
+has no diffusion under it, gets all of them.
