@@ -2,7 +2,7 @@ PYTHON ?= python3
 # the kit's PCells load in the Python that has the klayout module
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),/opt/eda/bin/python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-DRAWN := gd_switches gd_trim
+DRAWN := gd_switches gd_trim gd_sh
 CORNERS := tt ss_cold ff_hot
 BENCH ?= track
 CORNER ?= tt
@@ -30,6 +30,7 @@ layout:
 layout-png: layout
 	$(KLAYOUT_PYTHON) layout/render.py gd_switches doc/layout_gd_switches.png
 	$(KLAYOUT_PYTHON) layout/render.py gd_trim doc/layout_gd_trim.png
+	$(KLAYOUT_PYTHON) layout/render.py gd_sh doc/layout_gd_sh.png
 
 unit:
 	$(PYTHON) -m pytest -q tests
