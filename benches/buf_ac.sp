@@ -16,6 +16,30 @@ vinject inject 0 dc 0 ac 1
 cadc out 0 5p
 xcw out 0 cparasitic c=60f
 
+* the same loop with lighter adc loads, down to the wire estimate alone while the adc is disconnected
+xbias_light vdd 0 ib_wire ib_1p gd_bias
+xbias_light2 vdd 0 ib_2p vdd gd_bias
+xbuf_wire vdd 0 ib_wire inp_wire inn_wire out_wire gd_buf
+xbuf_1p vdd 0 ib_1p inp_1p inn_1p out_1p gd_buf
+xbuf_2p vdd 0 ib_2p inp_2p inn_2p out_2p gd_buf
+rhold_wire hold_dc inp_wire 1G
+rhold_1p hold_dc inp_1p 1G
+rhold_2p hold_dc inp_2p 1G
+xchold_wire inp_wire 0 cap_cmim w=57.7u l=57.7u
+xchold_1p inp_1p 0 cap_cmim w=57.7u l=57.7u
+xchold_2p inp_2p 0 cap_cmim w=57.7u l=57.7u
+lbreak_wire out_wire inn_wire 1G
+lbreak_1p out_1p inn_1p 1G
+lbreak_2p out_2p inn_2p 1G
+cinject_wire inject inn_wire 1
+cinject_1p inject inn_1p 1
+cinject_2p inject inn_2p 1
+cadc_1p out_1p 0 1p
+cadc_2p out_2p 0 2p
+xcw_wire out_wire 0 cparasitic c=60f
+xcw_1p out_1p 0 cparasitic c=60f
+xcw_2p out_2p 0 cparasitic c=60f
+
 * common-mode rejection: vcm drives inp and rides on the feedback path, so out = vcm / cmrr
 xcm vdd 0 ibn cm_inp cm_inn cm_out gd_buf
 vcm cm_inp 0 dc 1.5 ac 1
@@ -28,6 +52,32 @@ xbias_sat vdd 0 ibs vdd gd_bias
 xsat vdd 0 ibs sat_inp sat_out sat_out gd_buf
 vsat sat_inp 0 1.93
 cadc_sat sat_out 0 5p
+
+* Replicas of the signal path of xsat, with the sizes of cells/gd_buf.spice, read vds - vdsat.
+* Each copies its four terminal voltages from xsat through a buffer that draws nothing from
+* it, because the devices of an extracted cell are renumbered and cannot be probed by name.
+esat_tail sat_tail 0 xsat.tail 0 1
+esat_f1 sat_f1 0 xsat.f1 0 1
+esat_f2 sat_f2 0 xsat.f2 0 1
+esat_mir sat_mir 0 xsat.mir 0 1
+esat_a1 sat_a1 0 xsat.a1 0 1
+esat_a2 sat_a2 0 xsat.a2 0 1
+esat_vbn sat_vbn 0 xsat.vbn 0 1
+esat_vcn sat_vcn 0 xsat.vcn 0 1
+esat_vcp sat_vcp 0 xsat.vcp 0 1
+esat_out sat_out_copy 0 sat_out 0 1
+esat_ib sat_ib 0 ibs 0 1
+xrt sat_tail sat_ib vdd vdd sg13_hv_pmos w=40u l=2u ng=4
+xri1 sat_f1 sat_inp sat_tail sat_tail sg13_hv_pmos w=100u l=0.5u ng=10
+xri2 sat_f2 sat_out_copy sat_tail sat_tail sg13_hv_pmos w=100u l=0.5u ng=10
+xrn5 sat_f1 sat_vbn 0 0 sg13_hv_nmos w=9u l=4u ng=3
+xrn6 sat_f2 sat_vbn 0 0 sg13_hv_nmos w=9u l=4u ng=3
+xrn7 sat_mir sat_vcn sat_f1 0 sg13_hv_nmos w=4u l=1u ng=1
+xrn8 sat_out_copy sat_vcn sat_f2 0 sg13_hv_nmos w=4u l=1u ng=1
+xrp9 sat_a1 sat_mir vdd vdd sg13_hv_pmos w=2u l=4u ng=1
+xrp10 sat_a2 sat_mir vdd vdd sg13_hv_pmos w=2u l=4u ng=1
+xrp11 sat_mir sat_vcp sat_a1 vdd sg13_hv_pmos w=10u l=1u ng=1
+xrp12 sat_out_copy sat_vcp sat_a2 vdd sg13_hv_pmos w=10u l=1u ng=1
 
 * follower error at the bottom and middle of the held range, the top one is xsat
 xbias_follower vdd 0 ib_low ib_mid gd_bias
@@ -45,20 +95,45 @@ op
 let ibuf_ua = i(vbufsup)*1e6
 let vsd_tail = v(vdd) - v(xsat.tail)
 let vsg_pair = v(xsat.tail) - v(sat_inp)
-let vsd_pair = v(xsat.tail) - v(xsat.f1)
-let vdss_tail = @n.xsat.xmt.nsg13_hv_pmos[vdss]
-let vdss_pair = @n.xsat.xmi1.nsg13_hv_pmos[vdss]
-let head_tail = vsd_tail - vdss_tail
-let head_pair = vsd_pair - vdss_pair
-let headroom_mv = 1e3*(head_tail + head_pair - abs(head_tail - head_pair))/2
 let vsd_tail_mv = vsd_tail*1e3
 let vsg_pair_mv = vsg_pair*1e3
 let ibias_ua = i(vbias_out)*1e6
 echo "ibuf_ua = $&ibuf_ua"
 echo "ibias_ua = $&ibias_ua"
-echo "headroom_mv = $&headroom_mv"
 echo "vsd_tail_mv = $&vsd_tail_mv"
 echo "vsg_pair_mv = $&vsg_pair_mv"
+
+* vds - vdsat of the signal path at 1.93 V, the worse device of each pair
+let margin = vector(11)
+let margin[0] = abs(@n.xrt.nsg13_hv_pmos[vds]) - @n.xrt.nsg13_hv_pmos[vdss]
+let margin[1] = abs(@n.xri1.nsg13_hv_pmos[vds]) - @n.xri1.nsg13_hv_pmos[vdss]
+let margin[2] = abs(@n.xri2.nsg13_hv_pmos[vds]) - @n.xri2.nsg13_hv_pmos[vdss]
+let margin[3] = @n.xrn5.nsg13_hv_nmos[vds] - @n.xrn5.nsg13_hv_nmos[vdss]
+let margin[4] = @n.xrn6.nsg13_hv_nmos[vds] - @n.xrn6.nsg13_hv_nmos[vdss]
+let margin[5] = @n.xrn7.nsg13_hv_nmos[vds] - @n.xrn7.nsg13_hv_nmos[vdss]
+let margin[6] = @n.xrn8.nsg13_hv_nmos[vds] - @n.xrn8.nsg13_hv_nmos[vdss]
+let margin[7] = abs(@n.xrp9.nsg13_hv_pmos[vds]) - @n.xrp9.nsg13_hv_pmos[vdss]
+let margin[8] = abs(@n.xrp10.nsg13_hv_pmos[vds]) - @n.xrp10.nsg13_hv_pmos[vdss]
+let margin[9] = abs(@n.xrp11.nsg13_hv_pmos[vds]) - @n.xrp11.nsg13_hv_pmos[vdss]
+let margin[10] = abs(@n.xrp12.nsg13_hv_pmos[vds]) - @n.xrp12.nsg13_hv_pmos[vdss]
+let margin_mv = margin*1e3
+let margin_tail_mv = margin_mv[0]
+let margin_pair_mv = min(margin_mv[1], margin_mv[2])
+let margin_sink_mv = min(margin_mv[3], margin_mv[4])
+let margin_ncascode_mv = min(margin_mv[5], margin_mv[6])
+let margin_mirror_mv = min(margin_mv[7], margin_mv[8])
+let margin_pcascode_mv = min(margin_mv[9], margin_mv[10])
+let margin_min_mv = vecmin(margin_mv)
+let headroom_mv = min(margin_tail_mv, margin_pair_mv)
+echo "headroom_mv = $&headroom_mv"
+echo "margin_tail_mv = $&margin_tail_mv"
+echo "margin_pair_mv = $&margin_pair_mv"
+echo "margin_sink_mv = $&margin_sink_mv"
+echo "margin_ncascode_mv = $&margin_ncascode_mv"
+echo "margin_mirror_mv = $&margin_mirror_mv"
+echo "margin_pcascode_mv = $&margin_pcascode_mv"
+echo "margin_min_mv = $&margin_min_mv"
+
 let follower_1v15_uv = (v(low_out) - 1.15)*1e6
 let follower_1v50_uv = (v(mid_out) - 1.5)*1e6
 let follower_1v93_uv = (v(sat_out) - 1.93)*1e6
@@ -94,6 +169,39 @@ end
 if cm_gain_db < 1e8
   let cmrr_db = -cm_gain_db
   echo "cmrr_db = $&cmrr_db"
+end
+
+* lighter loads; the lightest margin is printed only once all four were found
+let pm_found = 0
+let pm_min_deg = 1e9
+foreach load wire 1p 2p
+  let loop_db_$load = db(-v(out_$load)/v(inn_$load))
+  let loop_deg_$load = 180/pi*cph(-v(out_$load)/v(inn_$load))
+  let ugf_$load = -1
+  let phase_$load = -1e9
+  meas ac ugf_$load when loop_db_$load=0 cross=1
+  meas ac phase_$load find loop_deg_$load at=ugf_$load
+  if ugf_$load > 0
+    if phase_$load > -1e8
+      let pm_$load = 180 + phase_$load
+      let pm_found = pm_found + 1
+      let pm_min_deg = min(pm_min_deg, pm_$load)
+    end
+  end
+end
+if pm_found = 3
+  if loop_phase > -1e8
+    let pm_min_deg = min(pm_min_deg, 180 + loop_phase)
+    let pm_unloaded_deg = pm_wire
+    let pm_1p_deg = pm_1p
+    let pm_2p_deg = pm_2p
+    let ugf_unloaded_mhz = ugf_wire/1e6
+    echo "pm_unloaded_deg = $&pm_unloaded_deg"
+    echo "pm_1p_deg = $&pm_1p_deg"
+    echo "pm_2p_deg = $&pm_2p_deg"
+    echo "ugf_unloaded_mhz = $&ugf_unloaded_mhz"
+    echo "pm_min_deg = $&pm_min_deg"
+  end
 end
 .endc
 .end
