@@ -8,6 +8,18 @@
 * start tracking from. gmin is lowered and no rshunt is set, because either at its default
 * drains a few pA from a hold node and would be read as droop.
 .ic v(xdut.holdp)=0.5 v(xdut.holdn)=0.5
+
+* Each follower's input pair is copied by a replica on the voltages of its terminals, which
+* draws nothing from the cell. Its gate current stands for the pair's, because the devices of
+* an extracted gd_buf are renumbered and cannot be probed by name.
+erep_gate_p rep_gate_p 0 xdut.holdp 0 1
+erep_tail_p rep_tail_p 0 xdut.xbufp.tail 0 1
+erep_drain_p rep_drain_p 0 xdut.xbufp.f1 0 1
+xrep_pair_p rep_drain_p rep_gate_p rep_tail_p rep_tail_p sg13_hv_pmos w=100u l=0.5u ng=10
+erep_gate_n rep_gate_n 0 xdut.holdn 0 1
+erep_tail_n rep_tail_n 0 xdut.xbufn.tail 0 1
+erep_drain_n rep_drain_n 0 xdut.xbufn.f1 0 1
+xrep_pair_n rep_drain_n rep_gate_n rep_tail_n rep_tail_n sg13_hv_pmos w=100u l=0.5u ng=10
 .options gmin=1e-15
 
 .control
@@ -28,7 +40,7 @@ foreach setting 1 2
   foreach side p n
     save @n.xdut.xsh{$side}.xmn.nsg13_hv_nmos[ise] @n.xdut.xsh{$side}.xmp.nsg13_hv_pmos[ise]
     save @r.xdut.xsh{$side}.xch.r1[i] @c.xdut.xcw_hold{$side}.c1[i]
-    save @n.xdut.xbuf{$side}.xmi1.nsg13_hv_pmos[ige]
+    save @n.xrep_pair_{$side}.nsg13_hv_pmos[ige]
     save @n.xdut.xsh{$side}.xmp.nsg13_hv_pmos[igisl] @n.xdut.xsh{$side}.xmp.nsg13_hv_pmos[ijs]
   end
   let t_stop = t_hold_n + 21.1u
@@ -90,7 +102,7 @@ foreach setting 1 2
     let i_mp_gidl = -@n.xdut.xsh{$side}.xmp.nsg13_hv_pmos[igisl]*1e12
     let i_mp_junction = @n.xdut.xsh{$side}.xmp.nsg13_hv_pmos[ijs]*1e12
     let i_ch = @r.xdut.xsh{$side}.xch.r1[i]*1e12
-    let i_gate = @n.xdut.xbuf{$side}.xmi1.nsg13_hv_pmos[ige]*1e12
+    let i_gate = @n.xrep_pair_{$side}.nsg13_hv_pmos[ige]*1e12
     let i_wire = @c.xdut.xcw_hold{$side}.c1[i]*1e12
     let c_hold = @c.xdut.xsh{$side}.xch.c1[capacitance]
     if length(i_mn) < 100 or length(i_mp) < 100 or length(i_mp_gidl) < 100 or length(i_mp_junction) < 100 or length(i_ch) < 100 or length(i_gate) < 100 or length(i_wire) < 100
