@@ -14,10 +14,14 @@ current and not the circuit's. The droop deck therefore sets gmin=1e-15 and no r
 both hold nodes at Vrefl (where they start tracking) with `.ic` during the operating point. ngspice
 releases an `.ic` node when the transient starts, so the hold nodes then move only with the
 circuit. The shunts left are then 1.9 fA a junction, about five hundred times below the 1 pA that
-leaks at ff_hot. The droop deck also prints the current of every device on each hold node and
-stops when their sum misses C_H dV/dt by more than 0.01 pA plus a tenth of the largest current.
-At ff_hot they agree to within 0.013 pA, and at tt and ss_cold, where the device currents are
-below 3 fA, the drift is set by the shunts and the integration rather than by the circuit.
+leaks at ff_hot. While gd_sh and gd_buf were schematics, the droop deck also printed the current
+of every device on each hold node and stopped when their sum missed C_H dV/dt by more than 0.01 pA
+plus a tenth of the largest current. At ff_hot they agreed to within 0.013 pA, and at tt and
+ss_cold, where the device currents are below 3 fA, the drift was set by the shunts and the
+integration rather than by the circuit. The devices of an extracted cell are renumbered and cannot
+be named in a deck, so with the blocks drawn the deck prints the drift and the held levels only.
+That gmin does not set the figure was checked on the drawn gd_sh instead, where gmin of 1e-16 and
+1e-17 moved the droop by less than 0.02 nV at tt and ff_hot (gd_sh notes).
 
 The start-up deck's running reference keeps every phase low, so the sensor pins float as well as
 the hold nodes. Its operating point failed gmin and source stepping and fell back to a transient

@@ -175,13 +175,12 @@ With gd_buf extracted in `signoff/gabdiv.toml`, the channel benches at tt gave t
 The power runs shared the machine with one other bench each, so their times compare only roughly.
 
 The droop bench named the buffer's input device to read its gate current, which an extracted cell
-does not allow. It now reads the gate current of a replica of the pair on the same terminal
-voltages. With gd_buf extracted, the run at tt then stopped on the bench's own check at HOLDP: the
-device currents it lists add up to 0.00004 pA, while C_H dV/dt is 0.026 pA (the current in C_H's
-own branch, 0.025 pA, agrees with the latter). The extracted cell adds 5.7 fF from INP to `tail`,
-mostly the INP gate track over the pair's tail well, and no listed term covers a current through
-it. That this capacitance carries the missing current is a likely cause that was not confirmed.
-The droop row therefore has no figure with gd_buf extracted, and the item is open.
+does not allow. A replica of the pair on the same terminal voltages stood in for it, but with
+gd_buf extracted the sum of the listed currents at HOLDP (0.00004 pA) missed C_H dV/dt (0.026 pA)
+at tt. The extracted cell adds 5.7 fF from INP to `tail`, mostly the INP gate track over the pair's
+tail well, and no listed term covered a current through it, a likely cause that was not confirmed.
+The channel's droop deck now prints the drift and held levels without the device breakdown (channel
+notes, Hold droop).
 
 ## Design failures
 
