@@ -1,8 +1,6 @@
 """$PYTHON_EXE layout/gd_buf.py writes build/gds/gd_buf.gds."""
 
-import klayout.db as db
-
-from drawing import NO_FILL, Canvas, Mirror, frange, write
+from drawing import Canvas, Mirror, frange, write
 
 RING = 0.6
 TRACK = 0.26
@@ -170,7 +168,7 @@ def draw_row(pen, row, x0, y_base, spines, reach):
         pen.via2(x_spine, y)
         pen.box("metal2", x_spine - 0.25, y - 0.2, x_spine + 0.25, y + 0.2)
         reach.setdefault(rail, []).append(y)
-    return (x0, y_base, right, top), (y_device - 0.9, y_device)
+    return (x0, y_base, right, top)
 
 
 def draw_gd_buf():
@@ -199,12 +197,10 @@ def draw_gd_buf():
 
     # rows
     boxes = []
-    bands = []
     y = y_out + 2.0
     for row, gap in ((sink_row(), "well"), (pair_row(), "well"), (source_row(), "same"), (mirror_row(), None)):
-        box, band = draw_row(pen, row, x_rows, y, spines, reach)
+        box = draw_row(pen, row, x_rows, y, spines, reach)
         boxes.append(box)
-        bands.append(band)
         y = box[3] + (ROW_GAP[gap] + 1.24 if gap else 0)
     height = boxes[-1][3] + 1.5
     width = max(max(b[2] for b in boxes), x_rows + cap_side + 2.0) + 1.0
@@ -223,26 +219,8 @@ def draw_gd_buf():
 
     # thick oxide over every row, no fill over the rows, the spines and the capacitor
     canvas.box("thickox", x_rows - 1.0, boxes[0][1] - 1.0, width - 0.5, boxes[-1][3] + 1.0)
-    no_fill(canvas, width, height, bands)
+    canvas.no_fill(0, 0, width, height)
     return canvas
-
-
-def no_fill(canvas, width, height, bands):
-    """Fill exclusion over the whole cell, with the activ marker left off the gate contacts.
-
-    Magic reads the activ nofill marker (1/23) as activ, and a poly contact under it then
-    no longer joins its gate, so the bands of gate contacts below each row carry every marker
-    but that one. No activ fill fits in a band, which lies within 0.9 um of the devices.
-    """
-    others = [layer for layer in NO_FILL if layer != (1, 23)]
-    activ = canvas.layout.layer(1, 23)
-    bottom = 0.0
-    for low, high in sorted(bands):
-        canvas.top.shapes(activ).insert(db.DBox(0, bottom, width, low))
-        bottom = high
-    canvas.top.shapes(activ).insert(db.DBox(0, bottom, width, height))
-    for layer in others:
-        canvas.top.shapes(canvas.layout.layer(*layer)).insert(db.DBox(0, 0, width, height))
 
 
 if __name__ == "__main__":

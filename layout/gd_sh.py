@@ -1,8 +1,6 @@
 """$PYTHON_EXE layout/gd_sh.py writes build/gds/gd_sh.gds."""
 
-import klayout.db as db
-
-from drawing import NO_FILL, Canvas, frange, write
+from drawing import Canvas, frange, write
 
 HOLD_CAP_SIDE = 57.7
 
@@ -208,13 +206,8 @@ def draw_gd_sh():
     canvas.label("metal1_label", "VSS", 0.15, sum(VSS_RAIL) / 2)
 
     # no fill over the mim, hold and the track switch
-    # Magic reads the Activ marker (1/23) as obsactive, which paints over the gate contacts in its
-    # active plane and leaves the switch's gates open in LVS, so the devices get every marker but
-    # that one.
     canvas.no_fill(MIM_X - PLATE_MARGIN, MIM_Y - PLATE_MARGIN, mim_right + PLATE_MARGIN, mim_top + PLATE_MARGIN)
-    for layer in NO_FILL:
-        if layer != (1, 23):
-            canvas.top.shapes(canvas.layout.layer(*layer)).insert(db.DBox(x_shield, 0, width, MIM_Y - PLATE_MARGIN))
+    canvas.no_fill(x_shield, 0, width, MIM_Y - PLATE_MARGIN)
     return canvas
 
 

@@ -124,9 +124,8 @@ spine per net. The pins are the ends of their spines on the cell's edge.
 
 The capacitor's top plate (TopMetal1) is OUT, reached through a via stack from the OUT spine, and
 its bottom plate (Metal5) is VSS. The kit's fill-exclusion markers cover the whole cell, so the
-chip's fill lands neither in the matched rows nor beside INP, INN and OUT. The activ marker (1/23)
-leaves out a 0.9 µm band below each row where the gate contacts sit (see Design failures). No
-density or antenna check was run.
+chip's fill lands neither in the matched rows nor beside INP, INN and OUT. Each marker leaves out
+the shapes already drawn on its plane (see Design failures). No density or antenna check was run.
 
 The extracted wiring adds about 6 fF to INP and INN, 1.2 fF to OUT and under 1 fF to each folding
 node.
@@ -180,7 +179,7 @@ gd_buf extracted the sum of the listed currents at HOLDP (0.00004 pA) missed C_H
 at tt. The extracted cell adds 5.7 fF from INP to `tail`, mostly the INP gate track over the pair's
 tail well, and no listed term covered a current through it, a likely cause that was not confirmed.
 The channel's droop deck now prints the drift and held levels without the device breakdown (channel
-notes, Hold droop).
+notes, Operating point with floating nodes).
 
 ## Design failures
 
@@ -197,8 +196,8 @@ inside the cell holds it above 70 deg at every load (see Stability without the A
 finger's gate was a net of its own. The fill-exclusion marker of activ (1/23), drawn over the whole
 cell, is read by Magic so that a poly contact under it no longer joins its poly, while source and
 drain contacts still extract. A one-device test cell showed the same with only that marker. The
-marker is therefore left out of a 0.9 µm band below each row where the gate contacts sit, and the
-cell then passed LVS.
+marker was first left out of a 0.9 µm band below each row where the gate contacts sit, and the
+cell then passed LVS. The shared fill-exclusion call of the layout scripts now leaves every marker off the shapes already drawn on its plane, where no fill can land, and the cell passes LVS with it over the whole cell.
 
 **pSD notches.** Single-finger pmos PCells 0.6 µm apart leave 0.24 µm gaps between their pSD
 regions (pSD.b, 0.31 µm). One pSD rectangle now covers each pmos row.

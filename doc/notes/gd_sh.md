@@ -222,5 +222,5 @@ narrower PMOS raises the on-resistance at the top of the range, and the width wa
 LVS found the gates of both switch devices open while DRC passed. Magic reads the Activ marker
 (1/23) as obsactive, which it paints into the plane that holds diffusion, poly and their contacts,
 so the gate contacts under it were lost. The other markers left the extraction unchanged when
-each was drawn alone. The strip therefore gets every marker but Activ's, and the capacitor, which
-has no diffusion under it, gets all of them.
+each was drawn alone. The strip first got every marker but Activ's, and the capacitor, which
+has no diffusion under it, all of them. The shared fill-exclusion call of the layout scripts now leaves every marker off the shapes already drawn on its plane, where no fill can land, and the cell passes LVS with it over the whole cell.
