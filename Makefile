@@ -13,7 +13,7 @@ CROSSING_BENCHES := power closing sh_step buf_ac settle trim_dnl
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: demo test layout layout-png unit signoff pending sim review-runs convergence mismatch crossings records plots clean
+.PHONY: demo test layout layout-png unit signoff pending sim review-runs convergence mismatch crossings records plots trim-sweep clean
 
 # the track bench at tt on the schematics, through signoff's own corner header
 demo:
@@ -93,6 +93,14 @@ records: layout
 	rm -rf build/records doc/records.md
 	signoff sim signoff/gabdiv.toml model --corner tt,ss_cold,ff_hot -j 3 --out build/records/model
 	$(PYTHON) -m gabdiv.records build/records/model
+
+# every trim code at two imbalances at ss_cold and ff_hot; a failed point stays in the record
+trim-sweep: layout
+	rm -rf build/signoff/trim_sweep
+	@mkdir -p build/signoff
+	-GABDIV_JOBS=4 signoff sim signoff/gabdiv.toml trim_sweep --corner ss_cold,ff_hot -j 2 \
+	  --out build/signoff/trim_sweep | tee build/signoff/trim_sweep.log
+	$(PYTHON) -m gabdiv.trim_sweep --summary build/signoff/trim_sweep
 
 # datasheet plots from the records, the track runs that signoff run leaves and the drawn core
 plots: layout
