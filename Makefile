@@ -2,7 +2,7 @@ PYTHON ?= python3
 # the kit's PCells load in the Python that has the klayout module
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),/opt/eda/bin/python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-DRAWN := gd_switches gd_trim
+DRAWN := gd_switches gd_trim gd_bias
 CORNERS := tt ss_cold ff_hot
 BENCH ?= track
 CORNER ?= tt

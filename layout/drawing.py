@@ -27,10 +27,23 @@ LAYERS = {
     "topmetal1": (126, 0), "nwell": (31, 0), "thickox": (44, 0), "mim": (36, 0),
     "metal1_label": (8, 25), "metal2_label": (10, 25), "metal3_label": (30, 25),
     "metal4_label": (50, 25), "metal5_label": (67, 25), "topmetal1_label": (126, 25),
+    "topvia2": (133, 0), "topmetal2": (134, 0), "polyres": (128, 0),
 }
 
-# the kit's fillers skip these: the per-layer nofill markers and NoMetFiller
-NO_FILL = [(1, 23), (5, 23), (8, 23), (10, 23), (30, 23), (50, 23), (67, 23), (126, 23), (134, 23), (160, 0)]
+# the kit's fillers skip these: the per-layer nofill markers, each with the layers that share its
+# plane in Magic's extraction, and NoMetFiller
+NO_FILL = {
+    (1, 23): ["activ", "gatpoly", "polyres", "cont"],
+    (5, 23): ["activ", "gatpoly", "polyres", "cont"],
+    (8, 23): ["cont", "metal1", "via1"],
+    (10, 23): ["via1", "metal2", "via2"],
+    (30, 23): ["via2", "metal3", "via3"],
+    (50, 23): ["via3", "metal4", "via4"],
+    (67, 23): ["via4", "metal5", "mim", "topvia1"],
+    (126, 23): ["mim", "topvia1", "topmetal1", "topvia2"],
+    (134, 23): ["topvia2", "topmetal2"],
+    (160, 0): [],
+}
 
 
 class Canvas:
@@ -58,10 +71,18 @@ class Canvas:
         return cell
 
     def no_fill(self, left, bottom, right, top):
-        """Keeps the chip's fill of every layer out of the box given."""
+        """Keeps the chip's fill of every layer out of the box given. Call it once the cell is drawn.
+
+        Magic reads a LAYER/23 marker as an obstruction that replaces whatever it covers on its
+        plane, so a marker over a gate or a wire would take it out of the extracted netlist. Each
+        marker therefore leaves out the shapes already drawn on its plane, where no fill can land.
+        """
         shape = db.DBox(min(left, right), min(bottom, top), max(left, right), max(bottom, top))
-        for layer in NO_FILL:
-            self.top.shapes(self.layout.layer(*layer)).insert(shape)
+        for marker, drawn in NO_FILL.items():
+            region = db.Region(shape.to_itype(self.layout.dbu))
+            for name in drawn:
+                region -= db.Region(self.top.begin_shapes_rec(self.layout.layer(*LAYERS[name])))
+            self.top.shapes(self.layout.layer(*marker)).insert(region)
 
     def bbox(self, cell):
         return cell.dbbox()
