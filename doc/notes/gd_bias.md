@@ -2,14 +2,20 @@
 
 ## Design
 
-gd_bias is a beta multiplier with an rppd resistor. The diode xm1 and the four-finger xm2 share
-their gate node `ng`, and the resistor xr from the source of xm2 (node `nr`) to VSS takes the
+gd_bias is a beta multiplier with an rppd resistor. The diode xm1 and the four units of xm2 share
+their gate node `ng`, and the resistor from the sources of xm2 (node `nr`) to VSS takes the
 difference of their gate-source voltages. The pmos mirror xm3, xm4 forces equal currents in the two
-branches. The core runs at about 2.3 µA a branch in moderate inversion, so v(nr) is the reference
+branches. The core runs at about 2.5 µA a branch in moderate inversion, so v(nr) is the reference
 current times R (about 84 mV at tt).
 
-Two nmos sinks with twice the width of xm1 give 5 µA each. They pull their current from the IB pin
-of a buffer, whose own diode sets the buffer's bias.
+Every nmos of the core, the sense device and the output sinks is built from one 4 µm by 2 µm unit:
+xm1 is one unit, xm2 four, xmsense two and each output sink two. The two sinks therefore carry twice
+the current of xm1, 5 µA each. They pull their current from the IB pin of a buffer, whose own diode
+sets the buffer's bias.
+
+The resistor is six equal straight segments in series (xr1 to xr6, 0.5 µm by 11.7 µm each). A
+straight segment has no bends, so the schematic and the drawn cell use the same device and the
+extracted netlist gives the same length.
 
 | port | direction | function |
 |---|---|---|
@@ -21,48 +27,131 @@ of a buffer, whose own diode sets the buffer's bias.
 
 The start-up senses the core current at DC. The long pmos xmpu (0.3 µm by 40 µm, gate at VSS) pulls
 node `su` up while the core carries no current, and xmstart then pulls the mirror gate `pg` low.
-Once the core conducts, xmsense (a copy of the core current, twice the width of xm1) holds `su` at
-about 13 mV and xmstart is off. No capacitor is involved, so the circuit starts at any supply edge
-rate. The standing current of xmpu is about 0.75 µA.
+Once the core conducts, the two xmsense units (a copy of the core current, twice xm1) hold `su` near
+VSS and xmstart is off. No capacitor is involved, so the circuit starts at any supply edge rate. The
+standing current of xmpu is about 0.75 µA.
 
 With xmstart removed, the core stays off on a 100 µs ramp at ss_cold (v(nr) = 8 µV after 60 µs),
 which shows that the start-up path is needed and is the one that works.
 
+## Layout
+
+`layout/gd_bias.py` draws the cell (73.4 µm by 22.4 µm) in three regions.
+
+| region | contents |
+|---|---|
+| lower left, ptap ring | the nmos row, its gate line below it and five Metal2 tracks above it (su, IBN, IBP, pg, nr), and xmstart at the right end of the row |
+| upper left, n-well with ntap ring | the pmos mirror and the pull-up xmpu side by side, four Metal2 tracks below them (pg, ng, su, vss) |
+| right, ptap ring | the resistor, clear of the thick-oxide region |
+
+The nmos row holds thirteen single-finger units at a 3.5 µm pitch, in common centroid about xm1:
+
+    dummy  sense  xm2  IBN  xm2  IBP  xm1  IBP  xm2  IBN  xm2  sense  dummy
+
+Each pair of units of one device stands at equal distances on either side of xm1, so a linear
+gradient gives xm2, the sinks and the sense device the same mean position as xm1. The units to the
+right of xm1 are wired as mirror images of those to its left. The end dummies have gate, source and
+drain on VSS, so every active unit has a neighbour on both sides. All gates of the row meet on a
+Metal2 line below it, where the drain of xm1 joins them.
+
+The mirror is one four-finger pmos of 2 µm fingers in the order xm3, xm4, xm4, xm3 (ABBA). The two
+outer drains are `pg`, the shared middle drain is `ng`, and all four gates are `pg`.
+
+The resistor is eight straight rppd segments at a 1.4 µm pitch: the six segments of the chain,
+joined head to head in Metal1 at alternating ends, and one dummy on VSS at each end. `nr` enters at
+the top of the first segment and the chain ends on VSS at the top of the sixth.
+
+| segment | w (µm) | l (µm) | net at its ends |
+|---|---|---|---|
+| dummy | 0.5 | 11.7 | VSS, VSS |
+| xr1 to xr6 | 0.5 | 11.7 each | nr to VSS in series |
+| dummy | 0.5 | 11.7 | VSS, VSS |
+
+The extracted netlist holds the six segments as drawn (rppd, w = 0.5 µm, l = 11.7 µm, b = 0). An
+operating point of that chain with the kit's model gives 36.5 kΩ at typical and 27 C, 39.9 kΩ at
+res wcs and 0 C, and 33.1 kΩ at res bcs and 70 C. The former bent device (11.5 µm, five bends)
+gives 37.0 kΩ at typical in the same run, so the segments were lengthened from 11.5 µm to 11.7 µm
+to keep the outputs at 5.0 µA at tt.
+
+The extracted cell holds 27 devices: fourteen nmos (eleven units, two dummies and xmstart), five
+pmos (four mirror fingers and xmpu) and eight rppd (six and two dummies). The schematic needs no
+dummies, because LVS drops devices with every terminal on one net.
+
+The fill-exclusion markers cover the inside of the nmos ring, the mirror and the inside of the
+resistor ring. Density and antenna checks were not run.
+
+| pin | layer | edge |
+|---|---|---|
+| VDD | Metal3 | top, from the ntap ring |
+| VSS | Metal3 | bottom, from the ptap ring |
+| IBN | Metal3 | bottom |
+| IBP | Metal3 | bottom |
+
 ## Results
 
-Schematic, the outputs loaded by two gd_buf instances as in the channel.
+From `signoff sim signoff/gd_bias.toml startup` with the drawn cell alone and its two buffers
+(gd_buf schematic) as followers, the buffer inputs at the mid-reference level ramping with VDD.
+The schematic figures come from the same command with `--schematic`.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| IBP, IBN sink current (µA) | 4.90 | 4.08 | 6.34 |
-| total bias current, outputs included (µA) | 15.1 | 12.7 | 19.4 |
-| v(nr) (mV) | 83.7 | 76.1 | 97.4 |
-| v(su) when running (mV) | 12.6 | 14.3 | 12.6 |
+| sink current, schematic (µA) | 5.01 | 4.17 | 6.47 |
+| sink current, extracted (µA) | 5.01 | 4.17 | 6.47 |
+| v(nr), extracted (mV) | 84.3 | 76.7 | 98.1 |
+| start-up, 1 µs ramp, extracted (µs) | 0.11 | 0.11 | −0.23 |
+| start-up, 100 µs ramp, extracted (µs) | −8.0 | −6.5 | −7.7 |
 
-On both ramps v(nr) is within 5 % of its final value before VDD reaches 90 %, so the start-up time
-is set by the supply ramp alone. The current spreads by −17 % (ss_cold) and +29 % (ff_hot),
-less than the −35 % to +75 % allowed for, because the core is in moderate inversion rather than
-in strong inversion. The startup bench of the project holds the row, and these figures come from
-a separate transient run of the same circuit.
+The sink currents of the schematic and the extracted cell agree to four digits, because the
+extracted netlist holds the same devices and only adds capacitance. The current spreads by −17 %
+(ss_cold) and +29 % (ff_hot), less than the −35 % to +75 % allowed for, because the core is in
+moderate inversion rather than in strong inversion.
 
-## Start-up figures and the planted fault
+In the channel with the drawn cell (`signoff sim signoff/gabdiv.toml power --corner tt`) the
+stand-alone bias draws 15.4 µA in all with 5.01 µA at each output, and the supply power is
+0.347 mW.
 
-The startup bench prints the signed time from VDD at 90 % to the last instant that v(nr) is outside
-5 % of the running value, which comes from a separate run at full supply guided into the running
-state. On the schematic (`signoff sim signoff/gabdiv.toml startup --corner tt,ss_cold,ff_hot`):
+## Sign-off configuration
 
-| corner | 1 µs ramp (µs) | VDD then (V) | 100 µs ramp (µs) | VDD then (V) | v(nr) running (mV) |
-|---|---|---|---|---|---|
-| tt | −0.27 | 2.09 | −21.4 | 2.26 | 83.7 |
-| ss_cold | −0.29 | 2.02 | −18.9 | 2.34 | 76.1 |
-| ff_hot | −0.29 | 2.21 | −23.0 | 2.41 | 97.4 |
+`signoff/gd_bias.toml` (kind analog) holds the drawn cell with `benches/bias_startup.sp`, which
+reads the buffers' schematic by `.include`. gd_buf is not a cell of this configuration, so its
+subcircuit stays in the deck. The locked startup row is the worse of the two ramps, from VDD at
+90 % to the moment that both sink currents stay within 5 % of their running values.
 
-The planted fault (tests/faults/startup_never_fires.patch) ties the gate of xmpu to VDD, so the
-start-up device never fires. In a copy with the patch applied, the same command gave 26.1 µs at
-tt (the core starts late from leakage), 1000 µs at ss_cold (the core never leaves its zero-current
-state, and both ramps end 100 % away from the running value) and 0.96 µs at ff_hot, where junction
-leakage at 70 C starts the core by itself. The startup row therefore catches the fault at tt and
-ss_cold, and not at ff_hot.
+The project adds one bias-current row for each corner on `startup.ib_ua`, the mean of the two sink
+currents, each a band of ±4 % about the current of the drawn cell at that corner.
+
+| row | corner | limit (µA) | extracted (µA) |
+|---|---|---|---|
+| bias_tt | tt | 4.81 to 5.21 | 5.01 |
+| bias_ss_cold | ss_cold | 4.01 to 4.34 | 4.17 |
+| bias_ff_hot | ff_hot | 6.21 to 6.73 | 6.47 |
+
+A single band over all corners would have to span −17 % to +29 %, and no plausible length error
+would leave it. At one corner the figure has no spread, because no mismatch is drawn. The current
+goes as about R^−1.44, so a band of 4 % catches a total resistance that is 3 % off, one segment
+about 2 µm short.
+
+## Planted faults
+
+`tests/faults/bias_segment_short.patch` draws the fourth segment 7.7 µm long instead of 11.7 µm.
+DRC still passes, the chain falls by about 6 % and the current rises by 8.5 % at every corner. In
+`signoff run signoff/gd_bias.toml` it was caught by all three bias rows (5.44 µA at tt, 4.53 µA at
+ss_cold, 7.02 µA at ff_hot). LVS reports it as well, because it compares the merged length of
+series resistors (66.2 µm against 70.2 µm).
+
+`tests/faults/startup_never_fires.patch` ties the gate of xmpu to VDD, so the start-up device never
+fires. It changes the schematic and the drawn cell alike (the gate contact runs down to the n-well
+ring in place of the vss track), because once gd_bias has its layout key in `signoff/gabdiv.toml`
+the channel benches simulate the extracted cell, which a schematic-only patch would not reach. Its
+[[fault]] entry therefore rebuilds the layout. On the schematic of the channel the fault gave
+26.1 µs at tt (the core starts late from leakage), 1000 µs at ss_cold (the core never starts) and
+0.96 µs at ff_hot, where junction leakage at 70 C starts the core by itself, so the channel's
+startup row catches it at tt and ss_cold.
+
+In the bias-alone deck the same fault is not caught: the core starts within 0.3 µs of VDD reaching
+90 % at every corner, pulled out of its zero-current state through the buffers' bias diodes as
+their inputs ramp. The channel's startup row, with its floating hold nodes, is the one that shows
+the start-up circuit at work.
 
 ## Design failures
 
@@ -73,4 +162,17 @@ pull-up was lengthened to 40 µm and the sense device doubled, which leaves `su`
 
 The first resistor (six segments of 20 µm) gave 1.3 µA instead of 2.5 µA in the same run.
 The core sits in moderate inversion, where the gate-source difference is smaller than the
-square law predicts. The segments were shortened to 11.5 µm.
+square law predicts. The segments were shortened to 11.5 µm, and to straight segments of 11.7 µm
+once the cell was drawn.
+
+The first drawn cell failed LVS with every gate on a net of its own and no resistor. Magic reads
+each per-layer fill marker (Activ, GatPoly and the metals on datatype 23) as an obstruction that
+replaces whatever it covers on its plane, so the markers over the rows removed the poly and the
+metal from the extracted netlist. The fill-exclusion call now leaves out of each marker the shapes
+already drawn on its plane (for Activ and GatPoly also the rppd body, which is drawn on PolyRes
+only), and is called once the cell is drawn. NoMetFiller is drawn over the whole box.
+
+The first DRC run found the resistor segments at a 1.2 µm pitch too close (EXTBlock 0.31 µm and
+SalBlock 0.42 µm spacing), the thick oxide flush with the ptap ring (0.27 µm overlap needed) and
+the lone Metal2 pads of the via stacks under 0.144 µm². The pitch went to 1.4 µm, the thick oxide
+to 0.3 µm beyond the ring, and the Metal2 pads to 0.4 µm.
