@@ -68,8 +68,8 @@ the top of the first segment and the chain ends on VSS at the top of the sixth.
 | dummy | 0.5 | 11.7 | VSS, VSS |
 
 The extracted netlist holds the six segments as drawn (rppd, w = 0.5 µm, l = 11.7 µm, b = 0). An
-operating point of that chain with the kit's model gives 36.5 kΩ at typical and 27 C, 39.9 kΩ at
-res wcs and 0 C, and 33.1 kΩ at res bcs and 70 C. The former bent device (11.5 µm, five bends)
+operating point of that chain in ngspice alone, with the kit's model, gives 36.5 kΩ at typical and
+27 C, 39.9 kΩ at res wcs and 0 C, and 33.1 kΩ at res bcs and 70 C. The former bent device (11.5 µm, five bends)
 gives 37.0 kΩ at typical in the same run, so the segments were lengthened from 11.5 µm to 11.7 µm
 to keep the outputs at 5.0 µA at tt.
 
@@ -143,15 +143,26 @@ series resistors (66.2 µm against 70.2 µm).
 fires. It changes the schematic and the drawn cell alike (the gate contact runs down to the n-well
 ring in place of the vss track), because once gd_bias has its layout key in `signoff/gabdiv.toml`
 the channel benches simulate the extracted cell, which a schematic-only patch would not reach. Its
-[[fault]] entry therefore rebuilds the layout. On the schematic of the channel the fault gave
-26.1 µs at tt (the core starts late from leakage), 1000 µs at ss_cold (the core never starts) and
-0.96 µs at ff_hot, where junction leakage at 70 C starts the core by itself, so the channel's
-startup row catches it at tt and ss_cold.
+[[fault]] entry therefore rebuilds the layout. With the fault, the patched schematic and layout
+still pass DRC and LVS against each other.
 
-In the bias-alone deck the same fault is not caught: the core starts within 0.3 µs of VDD reaching
-90 % at every corner, pulled out of its zero-current state through the buffers' bias diodes as
-their inputs ramp. The channel's startup row, with its floating hold nodes, is the one that shows
-the start-up circuit at work.
+On the schematic of the channel the fault gave 26.1 µs at tt (the core starts late from leakage),
+1000 µs at ss_cold (the core never starts) and 0.96 µs at ff_hot, so the channel's startup row
+caught it. With the drawn cell it is no longer caught. In `signoff run signoff/gabdiv.toml --only
+faults` the patched copy gave 0.11 µs at tt, 0.21 µs at ss_cold and −0.02 µs at ff_hot (100 µs
+ramp −21.4 µs, −17.8 µs and −23.0 µs), inside the 20 µs limit at every corner.
+
+The cause is the wiring of `su`. Its Metal2 track runs over the pmos n-well, and the extracted
+netlist gives it 1.46 fF to VDD against 1.77 fF to VSS. While the core is off nothing holds `su`,
+so the supply ramp lifts it by capacitive division, xmstart conducts and the core starts without
+the pull-up. The faulty schematic in the bias-alone deck with its buffer inputs at ground took
+36 µs at ss_cold, and 0.63 µs once those two capacitors were added to it, which confirms the path.
+The start-up of the correct cell does not rest on this coupling, and its figures are nearly the
+same on the schematic and the extracted cell. The fault stands as a pending row of `signoff/gabdiv.toml` until a case without a
+supply ramp (the restart on EN of the power-down mode) or a change of the `su` wiring shows the
+pull-up at work again.
+
+In the bias-alone deck the fault is not caught either, for the same reason.
 
 ## Design failures
 
