@@ -271,7 +271,6 @@ def draw_gd_bias():
     for name, x in (("IBN", X_IBN), ("IBP", X_IBP)):
         y = N_TRACKS[name.lower()]
         pen.via2(x, y)
-        pen.track(y, [x])
         pen.vline("metal3", x, edge.bottom, y + 0.145, 0.4)
         pen.label("metal3_label", name, x, edge.bottom + 0.2)
     pen.stack(X_VSS_PIN, n_vss)
@@ -280,9 +279,11 @@ def draw_gd_bias():
     pen.stack(X_VDD_PIN, p_vdd)
     pen.box("metal3", X_VDD_PIN - 0.4, p_vdd - 0.16, X_VDD_PIN + 0.4, edge.top)
     pen.label("metal3_label", "VDD", X_VDD_PIN, edge.top - 0.2)
+
     # no fill over the matched rows and the resistor
+    mirror_right = MIRROR[2] * (MIRROR[1] + 0.38) + 0.3
     pen.no_fill(left + RING, n_bottom + RING, right - RING, n_top - RING)
-    pen.no_fill(-0.5, p_row - 1.0, 10.3, p_row + MIRROR[0] / MIRROR[2] + 0.5)
+    pen.no_fill(-0.5, p_row - 1.0, mirror_right + 0.5, p_row + MIRROR[0] / MIRROR[2] + 0.5)
     pen.no_fill(r_left + RING, n_bottom + RING, r_right - RING, r_top - RING)
     return pen
 
