@@ -139,30 +139,23 @@ DRC still passes, the chain falls by about 6 % and the current rises by 8.5 % at
 ss_cold, 7.02 µA at ff_hot). LVS reports it as well, because it compares the merged length of
 series resistors (66.2 µm against 70.2 µm).
 
-`tests/faults/startup_never_fires.patch` ties the gate of xmpu to VDD, so the start-up device never
-fires. It changes the schematic and the drawn cell alike (the gate contact runs down to the n-well
-ring in place of the vss track), because once gd_bias has its layout key in `signoff/gabdiv.toml`
-the channel benches simulate the extracted cell, which a schematic-only patch would not reach. Its
-[[fault]] entry therefore rebuilds the layout. With the fault, the patched schematic and layout
-still pass DRC and LVS against each other.
+The channel's start-up fault first tied the gate of the pull-up xmpu to VDD, so that the start-up
+device never fired. On the schematic of the channel it gave 26.1 µs at tt (the core starts late from
+leakage), 1000 µs at ss_cold (the core never starts) and 0.96 µs at ff_hot, so the startup row
+caught it. With the drawn cell it was no longer caught: the patched copy gave 0.11 µs at tt,
+0.21 µs at ss_cold and −0.02 µs at ff_hot. The Metal2 track of `su` runs over the pmos n-well, and
+the extracted netlist gives it 1.46 fF to VDD against 1.77 fF to VSS. While the core is off nothing
+holds `su`, so the supply ramp lifts it by capacitive division, xmstart conducts and the core starts
+without the pull-up. The faulty schematic in the bias-alone deck with its buffer inputs at ground
+took 36 µs at ss_cold, and 0.63 µs once those two capacitors were added to it, which confirms the
+path. The start-up of the correct cell does not rest on this coupling.
 
-On the schematic of the channel the fault gave 26.1 µs at tt (the core starts late from leakage),
-1000 µs at ss_cold (the core never starts) and 0.96 µs at ff_hot, so the channel's startup row
-caught it. With the drawn cell it is no longer caught. In `signoff run signoff/gabdiv.toml --only
-faults` the patched copy gave 0.11 µs at tt, 0.21 µs at ss_cold and −0.02 µs at ff_hot (100 µs
-ramp −21.4 µs, −17.8 µs and −23.0 µs), inside the 20 µs limit at every corner.
-
-The cause is the wiring of `su`. Its Metal2 track runs over the pmos n-well, and the extracted
-netlist gives it 1.46 fF to VDD against 1.77 fF to VSS. While the core is off nothing holds `su`,
-so the supply ramp lifts it by capacitive division, xmstart conducts and the core starts without
-the pull-up. The faulty schematic in the bias-alone deck with its buffer inputs at ground took
-36 µs at ss_cold, and 0.63 µs once those two capacitors were added to it, which confirms the path.
-The start-up of the correct cell does not rest on this coupling, and its figures are nearly the
-same on the schematic and the extracted cell. The fault stands as a pending row of `signoff/gabdiv.toml` until a case without a
-supply ramp (the restart on EN of the power-down mode) or a change of the `su` wiring shows the
-pull-up at work again.
-
-In the bias-alone deck the fault is not caught either, for the same reason.
+`tests/faults/startup_never_fires.patch` now wires the drain of xmstart to the gate line `ng` in
+place of `pg`, in the schematic and in the drawn cell alike, so that DRC and LVS still pass against
+each other and the extracted netlist carries the slip. With the core off, the pull-up holds `su`
+high and xmstart then holds `ng` at VSS, so the core never starts. A scratch copy with the patch
+gave 1000 µs (the current never within its band) at tt and ss_cold in `signoff sim
+signoff/gabdiv.toml startup`. Its [[fault]] entry rebuilds the layout.
 
 ## Design failures
 
