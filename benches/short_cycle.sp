@@ -1,13 +1,12 @@
 * gabdiv short cycle
 * Phase N starts at 8 us, and each output is read 2 us into its hold to 12 digits. meas keeps 7,
-* so a coarse reading is refined by a second one of the small remainder. The step is held to 5 ns
-* because trim points at ss_cold with the drawn core extracted stopped at the sampling edge (with
-* 20 ns) and at the opening edge of S2 (with 10 ns) with "timestep too small".
+* so a coarse reading is refined by a second one of the small remainder. The step is held to 20 ns
+* so that every edge of the phases is resolved.
 .include testbench.sp
 .include phases.sp
 .param short=1
 .options rshunt=1e12
-.tran 20n {t_n+t_read+0.1u} 0 5n
+.tran 20n {t_n+t_read+0.1u} 0 20n
 
 .control
 set num_threads=1

@@ -31,7 +31,15 @@ xesdn_dp VDD DP VSS diodevss_2kv
 xesdp_dn VDD DN VSS diodevdd_2kv
 xesdn_dn VDD DN VSS diodevss_2kv
 
+* CREF snubber
+* With S2 and S4 open, the CREF pin's 0.31 pF and the reference capacitor's 1 nH lead ring at 9 GHz,
+* damped only by the capacitor's 0.1 ohm, so every opening rang for tens of ns into VDD through the
+* pad diode. The snubber takes the tank's q from about 570 to about 1.
+xsnub_r CREF cref_snub VSS rppd w=4u l=0.5u b=0 $ about 50 ohm with its heads, sqrt(L / C) of the damped tank
+xsnub_c cref_snub VSS cap_cmim w=25.8u l=25.8u $ 1 pF, three times the pin
+
 * pad estimates, 80 um pad on top metal over the substrate
+xcpad_vdd VDD VSS cparasitic c=120f
 xcpad_vrefh VREFH VSS cparasitic c=120f
 xcpad_vrefl VREFL VSS cparasitic c=120f
 xcpad_cref CREF VSS cparasitic c=120f
@@ -39,7 +47,8 @@ xcpad_dp DP VSS cparasitic c=120f
 xcpad_dn DN VSS cparasitic c=120f
 
 * wire estimates, pad to core and between blocks
-* the wiring inside gd_switches and gd_trim comes from their extracted layouts
+* the wiring inside every block comes from its extracted layout
+xcw_vdd VDD VSS cparasitic c=60f
 xcw_vrefh VREFH VSS cparasitic c=60f
 xcw_vrefl VREFL VSS cparasitic c=60f
 xcw_cref CREF VSS cparasitic c=60f

@@ -93,6 +93,27 @@ The 5 ns limit costs the least (27.0 s against 22.9 s for a cycle that passed at
 40.4 s with the tighter abstol), so the short cycle now holds the step to 5 ns. The convergence
 check above was made again with it.
 
+A trim search at ss_cold off the bench's grid then stopped at the opening edge of S4 (13.3 µs)
+in the same way, with the 5 ns limit, so the limit had only moved the failures. The cause is the
+CREF pin. While S2 and S4 are both open, its on-chip 0.31 pF and the reference capacitor's 1 nH
+lead form a 9 GHz tank that only the capacitor's 0.1 Ω damps (q of about 570). A run of 145.15/
+154.85 pF with code 37 at ss_cold showed CREF ringing by ±2 mV to ±4 mV at 9 GHz after S2 opened,
+coupled into VDD through the pad diode at about 0.1 mV. The steps fell to 2.4 ps, and at the
+breakpoint of the end of the S2 edge the Newton iteration of the pad diodes on VDD no longer
+converged. More iterations (itl4 of 50 and 100) and first-order integration did not help. The
+VDD pin also lacked the pad and wire estimates that every other pin carries, but adding them alone
+left one failure in 37 codes at that imbalance with a 20 ns limit.
+
+The top cell now damps the pin with a snubber of about 50 Ω (rppd) and 1 pF (cap_cmim) from CREF
+to VSS, which takes the tank's q to about 1, and VDD carries its pad and wire estimates. C_node of
+CREF rises to 1.29 pF, which the equation and the model take from the node-capacitance run. With
+both, the short cycle at the 20 ns limit ran every code from 0 to +63 at −9.7 pF at ss_cold and
+every code from −63 to 0 at +5.3 pF at ff_hot without a failure (128 runs, the cells of the model
+bench of 23 Dec 2026 with gd_switches and gd_trim extracted), where the unchanged channel had
+failed at one of the first twelve codes. The cycle took about 21 s with three runs side by side,
+against about 28 s before. The short cycle is held to 20 ns again, and `make trim-sweep` keeps
+the sweep over every code at both corners as a record.
+
 ## Plot-local vectors
 
 Vectors made by let and meas belong to the plot of their analysis, so they were gone after the
