@@ -31,6 +31,10 @@ layout-png: layout
 	$(KLAYOUT_PYTHON) layout/render.py gd_switches doc/layout_gd_switches.png
 	$(KLAYOUT_PYTHON) layout/render.py gd_trim doc/layout_gd_trim.png
 	$(KLAYOUT_PYTHON) layout/render.py gd_sh doc/layout_gd_sh.png
+	$(KLAYOUT_PYTHON) layout/render.py gd_buf doc/layout_gd_buf.png
+	$(KLAYOUT_PYTHON) layout/render.py gd_bias doc/layout_gd_bias.png
+	$(KLAYOUT_PYTHON) layout/render.py gd_trim doc/layout_gd_trim_bits.png --bits
+	$(KLAYOUT_PYTHON) layout/render.py gd_trim doc/layout_gd_trim_slices.png --window -160 -77 -55 -31
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -102,9 +106,9 @@ trim-sweep: layout
 	  --out build/signoff/trim_sweep | tee build/signoff/trim_sweep.log
 	$(PYTHON) -m gabdiv.trim_sweep --summary build/signoff/trim_sweep
 
-# datasheet plots from the records, the track runs that signoff run leaves and the drawn core
-plots: layout
-	KLAYOUT_PYTHON=$(KLAYOUT_PYTHON) $(PYTHON) -m gabdiv.plots
+# datasheet plots from the records, the track runs that signoff run leaves and the drawn cells
+plots: layout-png
+	$(PYTHON) -m gabdiv.plots
 
 clean:
 	rm -rf build

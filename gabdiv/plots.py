@@ -3,7 +3,6 @@
 import csv
 import math
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,7 +14,6 @@ DOC = ROOT / "doc"
 TRACK_RUN = ROOT / "build" / "signoff" / "gabdiv" / "spec" / "track"
 MODEL_RUN = ROOT / "build" / "records" / "model"
 RECORDS = ROOT / "build" / "records"
-LAYOUT_CELLS = ["gd_switches", "gd_trim"]
 
 SWEEP_TOTAL_PF = 300
 SWEEP_PF = list(range(50, 251, 5))
@@ -186,23 +184,11 @@ def draw_zero_trim(data, path):
     save(pyplot, fig, path)
 
 
-def klayout_python():
-    return os.environ.get("KLAYOUT_PYTHON") or os.environ.get("PYTHON_EXE") or "/opt/eda/bin/python3"
-
-
-def draw_layout(cell, path):
-    done = subprocess.run([klayout_python(), str(ROOT / "layout" / "render.py"), cell, str(path)], cwd=ROOT)
-    if done.returncode != 0:
-        raise PlotError("the layout of %s was not drawn" % cell)
-
-
 def main():
     data = load()
     draw_outputs(data, DOC / "plot_outputs.png")
     draw_tracking(data, DOC / "plot_tracking.png")
     draw_zero_trim(data, DOC / "plot_zero_trim.png")
-    for cell in LAYOUT_CELLS:
-        draw_layout(cell, DOC / ("layout_%s.png" % cell))
 
 
 if __name__ == "__main__":
