@@ -2,7 +2,6 @@
 
 import csv
 import math
-import os
 import sys
 from pathlib import Path
 
