@@ -88,6 +88,21 @@ schematics with estimated wire loads.
      - degrades residual zero
      - The project's row trim_step bounds the worst step error over all codes of both signs and the sign change at 0.18 LSB.
      - trim_step gave 0.0018, 0.0017 and 0.0020 LSB at tt, ss_cold and ff_hot on the schematic with multi-finger switches, and gives 0.072, 0.065 and 0.080 LSB on the extracted gd_trim. A unit left off bit 5 by a missing bottom-plate via is the planted layout fault, and LVS of gd_trim fails on it.
+   * - DR13
+     - A one-point gain calibration does not remove the common capacitance from the ratio (r− − r+)/(r− + r+), which leaves about 0.31 % of full scale over u = ±0.4.
+     - other (the SoC's computation)
+     - The SoC computes q = (r− − r+)/(r− + r+ − 2 r_a) with r_a = C_a/C_R from the node capacitance and the nominal C_ref.
+     - Not covered yet. The ratiometric evaluation (gabdiv/ratio.py with its tests and its records) belongs to the modes of the macro, which are not built, and stands in the pending list.
+   * - DR14
+     - CI did not fit its budget once every block is extracted and the model runs more, and a 2-core machine would pass the 120-minute limit.
+     - budget wrong
+     - CI's CPU time is budgeted at 240 CPU-minutes on 8 cores, with a table of short cycles per item. Long records are make targets, the model fault's row runs at one corner, and a short cycle that grows is made cheaper.
+     - The fully extracted channel has 289 MOS devices. The short cycle is held to a 20 ns step again once the CREF snubber removed the convergence failures that the 5 ns limit had hidden, and the model fault is caught at tt by model_ktc. CI's wall time and CPU time are in the README.
+   * - DR15
+     - The zero-over-temperature bench at the corners draws no mismatch, so it cannot see the followers' offset drift that sets the trimmed zero's drift.
+     - other (the figure cannot see its main cause)
+     - `make drift` trims at 27 C on the five mismatch samples at tt and reads at 0 C and 70 C.
+     - Not covered yet. `make drift` belongs to the modes of the macro, which are not built, and stands in the pending list.
 
 Runs outside CI
 ---------------
