@@ -1,24 +1,29 @@
 * gabdiv buffer loop gain, common-mode rejection and follower error
 
 vsup vdd 0 {vdd}
-xbias vdd 0 ibp ibn gd_bias
+
+* Every loop has a gd_bias of its own, because the ac sources of all loops act at once and two
+* loops on one bias cell couple through its shared sink gate line. The spare output sinks from VDD.
+xbias vdd 0 ibp vdd gd_bias
 
 * follower on its hold capacitor, loop broken at inn
+* The test signal is a voltage in series from OUT, which is low-impedance, to INN, a gate, so
+* -v(out)/v(inn) is the loop gain. An inductor of 1 GH and a capacitor of 1 F in its place left
+* the ac matrix so badly conditioned that the phase above 4 MHz depended on the sweep's start.
 vbufsup vdd vdd_buf 0
 vbias_out ibp_buf ibp 0
 xbuf vdd_buf 0 ibp_buf inp inn out gd_buf
 vhold hold_dc 0 1.5
 rhold hold_dc inp 1G
 xchold inp 0 cap_cmim w=57.7u l=57.7u
-lbreak out inn 1G
-cinject inject inn 1
-vinject inject 0 dc 0 ac 1
+vinject inn out dc 0 ac 1
 cadc out 0 5p
 xcw out 0 cparasitic c=60f
 
 * the same loop with lighter adc loads, down to the wire estimate alone while the adc is disconnected
-xbias_light vdd 0 ib_wire ib_1p gd_bias
-xbias_light2 vdd 0 ib_2p vdd gd_bias
+xbias_wire vdd 0 ib_wire vdd gd_bias
+xbias_1p vdd 0 ib_1p vdd gd_bias
+xbias_2p vdd 0 ib_2p vdd gd_bias
 xbuf_wire vdd 0 ib_wire inp_wire inn_wire out_wire gd_buf
 xbuf_1p vdd 0 ib_1p inp_1p inn_1p out_1p gd_buf
 xbuf_2p vdd 0 ib_2p inp_2p inn_2p out_2p gd_buf
@@ -28,12 +33,9 @@ rhold_2p hold_dc inp_2p 1G
 xchold_wire inp_wire 0 cap_cmim w=57.7u l=57.7u
 xchold_1p inp_1p 0 cap_cmim w=57.7u l=57.7u
 xchold_2p inp_2p 0 cap_cmim w=57.7u l=57.7u
-lbreak_wire out_wire inn_wire 1G
-lbreak_1p out_1p inn_1p 1G
-lbreak_2p out_2p inn_2p 1G
-cinject_wire inject inn_wire 1
-cinject_1p inject inn_1p 1
-cinject_2p inject inn_2p 1
+vinject_wire inn_wire out_wire dc 0 ac 1
+vinject_1p inn_1p out_1p dc 0 ac 1
+vinject_2p inn_2p out_2p dc 0 ac 1
 cadc_1p out_1p 0 1p
 cadc_2p out_2p 0 2p
 xcw_wire out_wire 0 cparasitic c=60f
@@ -41,6 +43,7 @@ xcw_1p out_1p 0 cparasitic c=60f
 xcw_2p out_2p 0 cparasitic c=60f
 
 * common-mode rejection: vcm drives inp and rides on the feedback path, so out = vcm / cmrr
+xbias_cm vdd 0 ibn vdd gd_bias
 xcm vdd 0 ibn cm_inp cm_inn cm_out gd_buf
 vcm cm_inp 0 dc 1.5 ac 1
 vcm_fb cm_inn cm_out dc 0 ac 1

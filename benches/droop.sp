@@ -5,7 +5,8 @@
 .param short=0 cdp=50p cdn=250p
 
 * The hold nodes float at t = 0, so the operating point holds them at the clamp level they
-* start tracking from. gmin is lowered and no rshunt is set, because either at its default
+* start tracking from. The step is held to 20 ns, as in the short cycle, because with 50 ns steps
+* and this gmin one run at ff_hot stopped in a quiet stretch of the division. gmin is lowered and no rshunt is set, because either at its default
 * drains a few pA from a hold node and would be read as droop.
 .ic v(xdut.holdp)=0.5 v(xdut.holdn)=0.5
 
@@ -27,7 +28,7 @@ foreach setting 1 2
   * reset drops the save list, so it is given again for every run
   save outp outn xdut.holdp xdut.holdn
   let t_stop = t_hold_n + 21.1u
-  tran 50n $&t_stop
+  tran 50n $&t_stop 0 20n
   let p_from = t_hold_p + 1u
   let p_to = t_hold_p + 21u
   let n_from = t_hold_n + 1u

@@ -114,6 +114,14 @@ failed at one of the first twelve codes. The cycle took about 21 s with three ru
 against about 28 s before. The short cycle is held to 20 ns again, and `make trim-sweep` keeps
 the sweep over every code at both corners as a record.
 
+With every block extracted, the droop deck at ff_hot stopped at 3.716 µs, in a quiet stretch of
+the division where every node had settled and the step had reached its 50 ns maximum, again with
+"timestep too small" in the pad diode of VREFH. The deck runs with gmin of 1e-15 (see Operating
+point with floating nodes). The same deck ran through with gmin of 1e-14, without the VDD pad
+estimate, without the CREF snubber, or with the step held to 20 ns, so the failure follows the
+path of the time steps and not a state of the circuit. The droop deck now holds its step to 20 ns
+like the short cycle.
+
 ## Plot-local vectors
 
 Vectors made by let and meas belong to the plot of their analysis, so they were gone after the

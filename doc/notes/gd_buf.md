@@ -202,6 +202,22 @@ cell then passed LVS. The shared fill-exclusion call of the layout scripts now l
 **pSD notches.** Single-finger pmos PCells 0.6 µm apart leave 0.24 µm gaps between their pSD
 regions (pSD.b, 0.31 µm). One pSD rectangle now covers each pmos row.
 
+**Loop gain with every block extracted.** With gd_bias extracted as well, the channel's buf_ac
+gave a phase margin of −224.8° into 5 pF at ff_hot and −22° with the wire alone at tt, while the
+same deck in gd_buf's own configuration (gd_bias from its schematic) gave 84° and 73°. Two faults
+of the deck added up. The loops of the bench shared their gd_bias cells (the 5 pF loop with the
+common-mode buffer, the wire loop with the 1 pF loop), and since every ac source of the deck acts
+at once, the 1 V common-mode excitation reached the loop through the sinks' shared gate line.
+Each loop now has a gd_bias of its own, which brought the 5 pF loop back to 84.2° to 85.0°. The
+wire loop still read −262° at ff_hot, and its phase above 4 MHz jumped between neighbouring points
+of the 1 Hz to 1 GHz sweep while a sweep from 100 kHz showed a smooth −107°. The loop was broken
+by an inductor of 1 GH with a 1 F injection capacitor, which leave the ac matrix badly conditioned
+at high frequency, so the result depended on the pivots chosen at the first frequency. The test
+signal is now a voltage source in series from OUT to INN, a low-impedance node into a gate, and
+the run of `signoff sim signoff/gabdiv.toml buf_ac --corner tt,ss_cold,ff_hot` on 23 Dec 2026 (every
+block extracted) gave 85.1°, 85.4° and 84.7° into 5 pF and 74.9°, 76.5° and 73.0° with the wire
+alone.
+
 ## Earlier sizing
 
 The first sizing had 20 µA folding sinks at L = 2 µm and 10 µA cascode branches. In the local
