@@ -40,13 +40,17 @@ sections 2.1 to 2.6.
 | block | function | view in the figures below |
 |---|---|---|
 | gd_switches | S1 to S5, CMOS transmission gates with local drivers, dummies on S1, S3 and S5 | extracted layout (C only) |
-| gd_sh | bottom-plate sample-and-hold, one 5 pF cap_cmim per side | schematic with wire estimates |
-| gd_buf | PMOS-input folded-cascode follower, 20 µA tail, one per side | schematic with wire estimates |
-| gd_bias | beta multiplier with start-up, two 5 µA outputs | schematic with wire estimates |
+| gd_sh | bottom-plate sample-and-hold, one 5 pF cap_cmim per side | extracted layout (C only) |
+| gd_buf | PMOS-input folded-cascode follower, 20 µA tail, 2 pF on its output, one per side | extracted layout (C only) |
+| gd_bias | beta multiplier with start-up, two 5 µA outputs | extracted layout (C only) |
 | gd_trim | two 6-bit halves of 0.25 pF cap_cmim units and a sign bit | extracted layout (C only) |
 
 The top cell adds the pad protection (2 kV diodes to each rail on VREFH, VREFL, CREF, DP and DN),
-pad and wire estimates.
+a snubber of about 50 Ω and 1 pF from CREF to VSS, and estimates of the pads and of the wiring from
+the pads to the blocks and between them. The snubber damps the tank that the CREF pin's on-chip
+capacitance forms with the lead inductance of C_ref while S2 and S4 are open, which otherwise
+rings at about 9 GHz after every division. Each buffer carries a 2 pF capacitor on its output, so
+it keeps its phase margin when the ADC disconnects between samples and needs no minimum load.
 
 ## Pins
 
@@ -224,14 +228,35 @@ later correction of the C_ref tolerance.
 
 ## Layout
 
-gd_switches and gd_trim are drawn by one klayout.db script from the kit's PCells and pass DRC and
-LVS. The other blocks are schematics with estimated wire loads, and their area is not reported.
+Every block is drawn by its own klayout.db script from the kit's PCells and passes DRC and LVS in
+its own configuration. Every pin lies on its cell's edge, and the kit's fill-exclusion markers
+cover the matched and high-impedance parts of each cell. The pin tables are in the layout notes.
 
-| cell | area | transistors |
-|---|---|---|
-| gd_switches | 3542 µm² | 36 |
-| gd_trim | 0.106 mm² | 112, with 126 cap_cmim units |
+| cell | area | transistors in the schematic | other devices |
+|---|---|---|---|
+| gd_switches | 3542 µm² | 36 | |
+| gd_trim | 0.106 mm² | 112 | 126 cap_cmim units |
+| gd_sh (two) | 4442 µm² | 7 | one 5 pF cap_cmim |
+| gd_buf (two) | 9347 µm² | 18, and six end dummies in the layout | one 2 pF cap_cmim |
+| gd_bias | 1646 µm² | 15 | six rppd segments, and two dummy segments in the layout |
+
+The extracted channel holds 289 MOS devices, because Magic extracts every finger as its own device.
 
 ![gd_switches](layout_gd_switches.png)
 
 ![gd_trim](layout_gd_trim.png)
+
+gd_trim coloured by bit (bit 0 red, 1 blue, 2 green, 3 purple, 4 orange, 5 brown, the spare grey),
+the units above and their switch slices along the bottom edge:
+
+![gd_trim by bit](layout_gd_trim_bits.png)
+
+The switch slices of the DP half, bit 5 on the left:
+
+![gd_trim slices](layout_gd_trim_slices.png)
+
+![gd_sh](layout_gd_sh.png)
+
+![gd_buf](layout_gd_buf.png)
+
+![gd_bias](layout_gd_bias.png)
