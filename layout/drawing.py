@@ -67,7 +67,54 @@ def tiles(box, dbu):
     return region
 
 
-class Canvas:
+class Shapes:
+    """Shapes built from box(); a canvas and a pen draw them alike."""
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def vline(self, layer, x, y1, y2, width=0.3):
+        self.box(layer, x - width / 2, min(y1, y2) - width / 2, x + width / 2, max(y1, y2) + width / 2)
+
+    def hline(self, layer, y, x1, x2, width=0.3):
+        self.box(layer, min(x1, x2) - width / 2, y - width / 2, max(x1, x2) + width / 2, y + width / 2)
+
+    def via1(self, x, y):
+        self.square("via1", x, y, 0.19)
+        self.square("metal1", x, y, 0.29)
+        self.square("metal2", x, y, 0.3)
+
+    def via2(self, x, y):
+        self.square("via2", x, y, 0.19)
+        self.square("metal2", x, y, 0.3)
+        self.square("metal3", x, y, 0.3)
+
+    def via3_4(self, x, y):
+        self.square("metal3", x, y, 0.4)
+        self.square("via3", x, y, 0.19)
+        self.square("metal4", x, y, 0.4)
+        self.square("via4", x, y, 0.19)
+        self.square("metal5", x, y, 0.4)
+
+    def ring(self, tap, left, bottom, right, top, width=0.6):
+        """Tap ring whose outer edge is the box given."""
+        sides = [(left, bottom, right, bottom + width), (left, top - width, right, top),
+                 (left, bottom, left + width, top), (right - width, bottom, right, top)]
+        for side in sides:
+            self.box("activ", *side)
+            self.box("metal1", *side)
+            if tap == "ptap":
+                self.box("psd", side[0] - 0.03, side[1] - 0.03, side[2] + 0.03, side[3] + 0.03)
+        middle = width / 2
+        for x in frange(left + width + 0.3, right - width - 0.3):
+            for y in (bottom + middle, top - middle):
+                self.square("cont", x, y, 0.16)
+        for y in frange(bottom + width + 0.3, top - width - 0.3):
+            for x in (left + middle, right - middle):
+                self.square("cont", x, y, 0.16)
+
+
+class Canvas(Shapes):
     """One top cell and the calls that draw into it."""
 
     def __init__(self, name):
@@ -117,7 +164,7 @@ class Canvas:
         return path
 
 
-class Mirror:
+class Mirror(Shapes):
     """Draws into the canvas, with x mirrored about x = 0 when sign is -1."""
 
     def __init__(self, canvas, sign=1):

@@ -1,6 +1,6 @@
 """$PYTHON_EXE layout/gd_bias.py writes build/gds/gd_bias.gds."""
 
-from drawing import LAYERS, Canvas, frange, write
+from drawing import LAYERS, Canvas, write
 
 RING = 0.6
 RING_MARGIN = 1.3
@@ -35,9 +35,6 @@ X_IBN, X_IBP, X_NG, X_PG, X_SU, X_VSS_LINK, X_VSS_PIN, X_VDD_PIN = 15.0, 19.0, 2
 
 class Pen(Canvas):
 
-    def square(self, layer, x, y, size):
-        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
     def via1(self, x, y):
         self.square("via1", x, y, 0.19)
         self.square("metal1", x, y, PAD)
@@ -61,23 +58,6 @@ class Pen(Canvas):
     def contact(self, x, y):
         self.square("cont", x, y, 0.16)
         self.square("metal1", x, y, PAD)
-
-    def ring(self, tap, left, bottom, right, top):
-        """Tap ring whose outer edge is the box given."""
-        sides = [(left, bottom, right, bottom + RING), (left, top - RING, right, top),
-                 (left, bottom, left + RING, top), (right - RING, bottom, right, top)]
-        for side in sides:
-            self.box("activ", *side)
-            self.box("metal1", *side)
-            if tap == "ptap":
-                self.box("psd", side[0] - 0.03, side[1] - 0.03, side[2] + 0.03, side[3] + 0.03)
-        middle = RING / 2
-        for x in frange(left + RING + 0.3, right - RING - 0.3):
-            for y in (bottom + middle, top - middle):
-                self.square("cont", x, y, 0.16)
-        for y in frange(bottom + RING + 0.3, top - RING - 0.3):
-            for x in (left + middle, right - middle):
-                self.square("cont", x, y, 0.16)
 
     def mos(self, pcell, size, x, y):
         """Places a device and gives its source and drain columns and its gates."""

@@ -1,6 +1,6 @@
 """$PYTHON_EXE layout/gd_buf.py writes build/gds/gd_buf.gds."""
 
-from drawing import Canvas, Mirror, frange, write
+from drawing import Canvas, Mirror, write
 
 RING = 0.6
 TRACK = 0.26
@@ -69,23 +69,6 @@ class Pen(Mirror):
         self.box("via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
         self.box("metal2", x - 0.155, y - 0.13, x + 0.155, y + 0.13)
         self.box("metal3", x - 0.1, y - 0.155, x + 0.1, y + 0.155)
-
-    def ring(self, tap, left, bottom, right, top):
-        """Tap ring whose outer edge is the box given."""
-        sides = [(left, bottom, right, bottom + RING), (left, top - RING, right, top),
-                 (left, bottom, left + RING, top), (right - RING, bottom, right, top)]
-        for side in sides:
-            self.box("activ", *side)
-            self.box("metal1", *side)
-            if tap == "ptap":
-                self.box("psd", side[0] - 0.03, side[1] - 0.03, side[2] + 0.03, side[3] + 0.03)
-        middle = RING / 2
-        for x in frange(left + RING + 0.3, right - RING - 0.3):
-            for y in (bottom + middle, top - middle):
-                self.box("cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-        for y in frange(bottom + RING + 0.3, top - RING - 0.3):
-            for x in (left + middle, right - middle):
-                self.box("cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
 
 
 def draw_row(pen, row, x0, y_base, spines, reach):

@@ -1,6 +1,6 @@
 """$PYTHON_EXE layout/gd_sh.py writes build/gds/gd_sh.gds."""
 
-from drawing import Canvas, frange, write
+from drawing import Canvas, Mirror, frange, write
 
 HOLD_CAP_SIDE = 57.7
 
@@ -25,38 +25,7 @@ SHIELD_FROM_TG = 2.6
 PITCH = 2.5
 
 
-class Pen:
-    def __init__(self, canvas):
-        self.canvas = canvas
-
-    def box(self, layer, left, bottom, right, top):
-        self.canvas.box(layer, left, bottom, right, top)
-
-    def square(self, layer, x, y, size):
-        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-    def vline(self, layer, x, y1, y2, width=0.3):
-        self.box(layer, x - width / 2, min(y1, y2) - width / 2, x + width / 2, max(y1, y2) + width / 2)
-
-    def hline(self, layer, y, x1, x2, width=0.3):
-        self.box(layer, min(x1, x2) - width / 2, y - width / 2, max(x1, x2) + width / 2, y + width / 2)
-
-    def via1(self, x, y):
-        self.square("via1", x, y, 0.19)
-        self.square("metal1", x, y, 0.29)
-        self.square("metal2", x, y, 0.3)
-
-    def via2(self, x, y):
-        self.square("via2", x, y, 0.19)
-        self.square("metal2", x, y, 0.3)
-        self.square("metal3", x, y, 0.3)
-
-    def via3_4(self, x, y):
-        self.square("metal3", x, y, 0.4)
-        self.square("via3", x, y, 0.19)
-        self.square("metal4", x, y, 0.4)
-        self.square("via4", x, y, 0.19)
-        self.square("metal5", x, y, 0.4)
+class Pen(Mirror):
 
     def metal1_to_metal3(self, x, y):
         self.via1(x, y)

@@ -1,6 +1,6 @@
 """$PYTHON_EXE layout/gd_switches.py writes build/gds/gd_switches.gds."""
 
-from drawing import LAYERS, Canvas, Mirror, frange, write
+from drawing import LAYERS, Canvas, Mirror, write
 
 RING = 0.6
 TRACK = 0.26
@@ -52,23 +52,6 @@ class Pen(Mirror):
 
     def link(self, x, y0, y1):
         self.box("metal3", x - LINK / 2, min(y0, y1), x + LINK / 2, max(y0, y1))
-
-    def ring(self, tap, left, bottom, right, top):
-        """Tap ring whose outer edge is the box given."""
-        sides = [(left, bottom, right, bottom + RING), (left, top - RING, right, top),
-                 (left, bottom, left + RING, top), (right - RING, bottom, right, top)]
-        for side in sides:
-            self.box("activ", *side)
-            self.box("metal1", *side)
-            if tap == "ptap":
-                self.box("psd", side[0] - 0.03, side[1] - 0.03, side[2] + 0.03, side[3] + 0.03)
-        middle = RING / 2
-        for x in frange(left + RING + 0.3, right - RING - 0.3):
-            for y in (bottom + middle, top - middle):
-                self.box("cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-        for y in frange(bottom + RING + 0.3, top - RING - 0.3):
-            for x in (left + middle, right - middle):
-                self.box("cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
 
 
 class Device:

@@ -93,32 +93,6 @@ def trim_slice_x(place):
 class TrimHalf(Mirror):
     """Draws into one half; sign -1 mirrors x about the centre line of the array."""
 
-    def vline(self, layer, x, y1, y2, width):
-        self.box(layer, x - width / 2, min(y1, y2) - width / 2, x + width / 2, max(y1, y2) + width / 2)
-
-    def hline(self, layer, y, x1, x2, width):
-        self.box(layer, min(x1, x2) - width / 2, y - width / 2, max(x1, x2) + width / 2, y + width / 2)
-
-    def square(self, layer, x, y, size):
-        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-    def via1(self, x, y):
-        self.square("via1", x, y, 0.19)
-        self.square("metal1", x, y, 0.29)
-        self.square("metal2", x, y, 0.3)
-
-    def via2(self, x, y):
-        self.square("via2", x, y, 0.19)
-        self.square("metal2", x, y, 0.3)
-        self.square("metal3", x, y, 0.3)
-
-    def via3_4(self, x, y):
-        self.square("metal3", x, y, 0.4)
-        self.square("via3", x, y, 0.19)
-        self.square("metal4", x, y, 0.4)
-        self.square("via4", x, y, 0.19)
-        self.square("metal5", x, y, 0.4)
-
     def gate_to_metal3(self, x, y):
         self.via1(x, y)
         self.square("metal2", x, y, 0.4)
