@@ -47,20 +47,19 @@ model_figures.json, from which `make records` takes them for each corner.
 
 ## Agreement
 
-The run of `signoff sim signoff/gabdiv.toml model --corner tt` on 23 Dec 2026 (gd_switches and
-gd_trim extracted, gd_bias, gd_sh and gd_buf from their schematics) gave:
+`make records` on 23 Dec 2026 ran the model bench at every corner with every block extracted (its
+commit stands in the model records), and gave:
 
-| figure | tt |
-|---|---|
-| dev_max_mv, five points with code 0 | 0.0091 mV |
-| out_dev_max_mv | 0.0347 mV |
-| trim_dev_max_mv, two trimmed points | 0.0031 mV |
-| noise_uv | 56.8 µV |
-| ktc_uv | 28.8 µV |
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| dev_max_mv, five points with code 0 | 0.0085 mV | 0.0085 mV | 0.0139 mV |
+| trim_dev_max_mv, two trimmed points | 0.0021 mV | 0.0007 mV | 0.0032 mV |
+| noise_uv, at the corner's temperature | 50.5 µV | 47.0 µV | 55.6 µV |
+| ktc_uv | 28.8 µV | 26.2 µV | 32.4 µV |
 
-Both outputs of the model sit about 0.03 mV above the transistors, an offset that cancels in ΔV.
-The figures at ss_cold and ff_hot come from `make records` and stand in the model records, which
-name their run.
+The run of `signoff sim signoff/gabdiv.toml model --corner tt` on 23 Dec 2026 with gd_switches and
+gd_trim extracted and the other blocks from their schematics had given 0.0091 mV and 0.0031 mV.
+The rows model_agree, model_trim_agree and model_ktc hold the model bench at tt in CI.
 
 ## Design notes
 
