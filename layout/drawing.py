@@ -30,41 +30,10 @@ LAYERS = {
     "topvia2": (133, 0), "topmetal2": (134, 0), "polyres": (128, 0),
 }
 
-# the kit's fillers skip these: the per-layer nofill markers, each with the layers that share its
-# plane in Magic's extraction, and NoMetFiller
-NO_FILL = {
-    (1, 23): ["activ", "gatpoly", "polyres", "cont"],
-    (5, 23): ["activ", "gatpoly", "polyres", "cont"],
-    (8, 23): ["cont", "metal1", "via1"],
-    (10, 23): ["via1", "metal2", "via2"],
-    (30, 23): ["via2", "metal3", "via3"],
-    (50, 23): ["via3", "metal4", "via4"],
-    (67, 23): ["via4", "metal5", "mim", "topvia1"],
-    (126, 23): ["mim", "topvia1", "topmetal1", "topvia2"],
-    (134, 23): ["topvia2", "topmetal2"],
-    (160, 0): [],
-}
-
-# the kit allows a GatPoly:nofill shape of at most 400 um a side (GFil.i), so a larger box is cut
-# into tiles with gaps too narrow for any GatPoly fill
-GATPOLY_NO_FILL = (5, 23)
-TILE_MAX = 399.0
-TILE_GAP = 0.5
-
-
-def tiles(box, dbu):
-    """The box as a region of tiles of at most TILE_MAX um a side."""
-    region = db.Region()
-    columns = int(box.width() // (TILE_MAX + TILE_GAP)) + 1
-    rows = int(box.height() // (TILE_MAX + TILE_GAP)) + 1
-    width = (box.width() - (columns - 1) * TILE_GAP) / columns
-    height = (box.height() - (rows - 1) * TILE_GAP) / rows
-    for column in range(columns):
-        for row in range(rows):
-            left = box.left + column * (width + TILE_GAP)
-            bottom = box.bottom + row * (height + TILE_GAP)
-            region.insert(db.DBox(left, bottom, left + width, bottom + height).to_itype(dbu))
-    return region
+# NoMetFiller keeps the kit's fillers from every metal layer. Magic reads the per-layer nofill
+# markers (LAYER/23) as obstructions, which changed the extracted capacitance and cut gate
+# contacts, so they are not drawn.
+NO_METAL_FILL = (160, 0)
 
 
 class Shapes:
@@ -139,20 +108,9 @@ class Canvas(Shapes):
         return cell
 
     def no_fill(self, left, bottom, right, top):
-        """Keeps the chip's fill of every layer out of the box given. Call it once the cell is drawn.
-
-        Magic reads a LAYER/23 marker as an obstruction that replaces whatever it covers on its
-        plane, so a marker over a gate or a wire would take it out of the extracted netlist. Each
-        marker therefore leaves out the shapes already drawn on its plane, where no fill can land.
-        """
+        """Keeps the chip's metal fill out of the box given."""
         shape = db.DBox(min(left, right), min(bottom, top), max(left, right), max(bottom, top))
-        for marker, drawn in NO_FILL.items():
-            region = db.Region(shape.to_itype(self.layout.dbu))
-            if marker == GATPOLY_NO_FILL:
-                region = tiles(shape, self.layout.dbu)
-            for name in drawn:
-                region -= db.Region(self.top.begin_shapes_rec(self.layout.layer(*LAYERS[name])))
-            self.top.shapes(self.layout.layer(*marker)).insert(region)
+        self.top.shapes(self.layout.layer(*NO_METAL_FILL)).insert(shape)
 
     def bbox(self, cell):
         return cell.dbbox()

@@ -77,7 +77,7 @@ The extracted cell holds 27 devices: fourteen nmos (eleven units, two dummies an
 pmos (four mirror fingers and xmpu) and eight rppd (six and two dummies). The schematic needs no
 dummies, because LVS drops devices with every terminal on one net.
 
-The fill-exclusion markers cover the inside of the nmos ring, the mirror and the inside of the
+The NoMetFiller marker covers the inside of the nmos ring, the mirror and the inside of the
 resistor ring. Density and antenna checks were not run.
 
 | pin | layer | edge |
@@ -174,7 +174,7 @@ each per-layer fill marker (Activ, GatPoly and the metals on datatype 23) as an 
 replaces whatever it covers on its plane, so the markers over the rows removed the poly and the
 metal from the extracted netlist. The fill-exclusion call now leaves out of each marker the shapes
 already drawn on its plane (for Activ and GatPoly also the rppd body, which is drawn on PolyRes
-only), and is called once the cell is drawn. NoMetFiller is drawn over the whole box.
+only), and the cell passed LVS. That version still changed the extracted capacitance, so the cells now carry NoMetFiller alone (layout notes, Fill exclusion).
 
 The first DRC run found the resistor segments at a 1.2 µm pitch too close (EXTBlock 0.31 µm and
 SalBlock 0.42 µm spacing), the thick oxide flush with the ptap ring (0.27 µm overlap needed) and

@@ -123,9 +123,9 @@ spine per net. The pins are the ends of their spines on the cell's edge.
 | VSS, OUT | Metal3 | bottom |
 
 The capacitor's top plate (TopMetal1) is OUT, reached through a via stack from the OUT spine, and
-its bottom plate (Metal5) is VSS. The kit's fill-exclusion markers cover the whole cell, so the
-chip's fill lands neither in the matched rows nor beside INP, INN and OUT. Each marker leaves out
-the shapes already drawn on its plane (see Design failures). No density or antenna check was run.
+its bottom plate (Metal5) is VSS. The kit's NoMetFiller marker covers the whole cell, so the chip's
+metal fill lands neither in the matched rows nor beside INP, INN and OUT (see Design failures). No
+density or antenna check was run.
 
 The extracted wiring adds about 6 fF to INP and INN, 1.2 fF to OUT and under 1 fF to each folding
 node.
@@ -197,7 +197,7 @@ finger's gate was a net of its own. The fill-exclusion marker of activ (1/23), d
 cell, is read by Magic so that a poly contact under it no longer joins its poly, while source and
 drain contacts still extract. A one-device test cell showed the same with only that marker. The
 marker was first left out of a 0.9 µm band below each row where the gate contacts sit, and the
-cell then passed LVS. The shared fill-exclusion call of the layout scripts now leaves every marker off the shapes already drawn on its plane, where no fill can land, and the cell passes LVS with it over the whole cell.
+cell then passed LVS. The shared fill-exclusion call then left every marker off the shapes already drawn on its plane, and the cell passed LVS with it over the whole cell. That version still changed the extracted capacitance, so the cells now carry NoMetFiller alone (layout notes, Fill exclusion).
 
 **pSD notches.** Single-finger pmos PCells 0.6 µm apart leave 0.24 µm gaps between their pSD
 regions (pSD.b, 0.31 µm). One pSD rectangle now covers each pmos row.

@@ -154,8 +154,8 @@ in the cell. The schematic's junction areas already equal the drawn diffusions, 
 is unchanged. Magic extracts the schematic's seven MOS devices and the capacitor. The bottom
 plate carries 31.9 fF to VSS, which the schematic never had. HOLD carries 0.43 fF to VSS and
 0.15 fF to the bottom node, and Magic finds no coupling from HOLD to SHT, SHB, either gate track
-or IN. The kit's fill-exclusion markers cover the capacitor, and every marker but Activ's covers
-the strip from the shield to the right edge (see Design failures).
+or IN. The kit's NoMetFiller marker covers the capacitor and the strip from the shield to the
+right edge, which keeps the chip's metal fill out of both (see Design failures).
 
 `signoff run signoff/gd_sh.toml -j 2` ended SIGNOFF PASS on 23 Dec 2026: DRC clean, LVS matched,
 and both rows met at every corner on the extracted cell. The whole run took 74 s. The follower and
@@ -223,4 +223,4 @@ LVS found the gates of both switch devices open while DRC passed. Magic reads th
 (1/23) as obsactive, which it paints into the plane that holds diffusion, poly and their contacts,
 so the gate contacts under it were lost. The other markers left the extraction unchanged when
 each was drawn alone. The strip first got every marker but Activ's, and the capacitor, which
-has no diffusion under it, all of them. The shared fill-exclusion call of the layout scripts now leaves every marker off the shapes already drawn on its plane, where no fill can land, and the cell passes LVS with it over the whole cell.
+has no diffusion under it, all of them. The shared fill-exclusion call then left every marker off the shapes already drawn on its plane, and the cell passed LVS. That version still changed the extracted capacitance, so the cells now carry NoMetFiller alone (layout notes, Fill exclusion).

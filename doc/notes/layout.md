@@ -39,17 +39,20 @@ units and beside the switches, and change the extracted loads after sign-off. Th
 on a copy of gd_trim inside a seal ring before the markers were drawn, placed 32,600 µm² of Metal4
 fill (12,900 µm² of it under the MIMs) and 24,600 µm² of Metal3 fill. Once that floating fill was
 reduced, DP − DN moved from 0.00 to 4.2 fF and the step from 7 to 8 by −9.7 fF, about 0.11 LSB at
-tt (an estimate, not simulated). Every cell
-therefore carries the kit's nofill marker of each layer (LAYER/23) and NoMetFiller (160/0) over
-its matched and high-impedance parts: the whole of gd_switches, gd_trim and gd_buf, the MIM and
-switch strip of gd_sh, and the rows and resistor of gd_bias.
+tt (an estimate, not simulated). Every cell therefore carries the kit's NoMetFiller marker (160/0), which keeps
+the fill of every metal layer, Metal1 to TopMetal2, out of its matched and high-impedance parts:
+the whole of gd_switches, gd_trim and gd_buf, the MIM and switch strip of gd_sh, and the rows and
+resistor of gd_bias.
 
-Magic reads a LAYER/23 marker as an obstruction that replaces what it covers on its plane, so a
-marker over a gate contact or a resistor body took it out of the extracted netlist and failed LVS.
-Canvas.no_fill therefore leaves out of each marker the shapes already drawn on its plane, where no
-fill can land, and is called once a cell is drawn. The kit allows a GatPoly marker of at most
-400 µm a side (GFil.i), so the GatPoly marker of the 425 µm gd_trim is cut into tiles with 0.5 µm
-gaps.
+The kit also has a nofill marker for each layer (LAYER/23), and Activ and GatPoly fill can only be
+kept out with those. Magic reads them as obstructions on the plane of their layer. Drawn over the
+cells, they first cut the gate contacts under them and failed LVS. Left off the drawn shapes, they
+passed LVS but changed the extracted capacitance: with every marker, gd_trim extracted 372 wiring
+capacitors against 534 without, and the CREF to DN coupling of gd_switches fell from 1.8 fF to
+6 aF; with only the Activ and GatPoly markers, CREF to VDD still fell from 4.70 fF to 2.37 fF. The
+extracted netlists with NoMetFiller alone are identical to those without a marker (`signoff
+extract`, 23 Dec 2026). The cells therefore carry no LAYER/23 marker, so the chip's Activ and
+GatPoly fill is not kept out of them, and the item stands in the pending list.
 
 signoff runs the kit's DRC without its density and antenna rules. Neither the density rules nor
 the kit's antenna deck were run on the cells as they are drawn now. On the earlier gd_switches
