@@ -172,7 +172,7 @@ once the cell was drawn.
 The first drawn cell failed LVS with every gate on a net of its own and no resistor. Magic reads
 each per-layer fill marker (Activ, GatPoly and the metals on datatype 23) as an obstruction that
 replaces whatever it covers on its plane, so the markers over the rows removed the poly and the
-metal from the extracted netlist. The fill-exclusion call now leaves out of each marker the shapes
+metal from the extracted netlist. The fill-exclusion call then left out of each marker the shapes
 already drawn on its plane (for Activ and GatPoly also the rppd body, which is drawn on PolyRes
 only), and the cell passed LVS. That version still changed the extracted capacitance, so the cells now carry NoMetFiller alone (layout notes, Fill exclusion).
 
