@@ -114,7 +114,8 @@ failed at one of the first twelve codes. The cycle took about 21 s with three ru
 against about 28 s before. The short cycle is held to 20 ns again, and `make trim-sweep` keeps
 the sweep over every code at both corners as a record.
 
-With every block extracted, the droop deck at ff_hot stopped at 3.716 µs, in a quiet stretch of
+With every block extracted (while the cells still carried the per-layer nofill markers that
+changed their extracted capacitance, layout notes), the droop deck at ff_hot stopped at 3.716 µs, in a quiet stretch of
 the division where every node had settled and the step had reached its 50 ns maximum, again with
 "timestep too small" in the pad diode of VREFH. The deck runs with gmin of 1e-15 (see Operating
 point with floating nodes). The same deck ran through with gmin of 1e-14, without the VDD pad

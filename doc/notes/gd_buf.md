@@ -202,7 +202,8 @@ cell then passed LVS. The shared fill-exclusion call then left every marker off 
 **pSD notches.** Single-finger pmos PCells 0.6 µm apart leave 0.24 µm gaps between their pSD
 regions (pSD.b, 0.31 µm). One pSD rectangle now covers each pmos row.
 
-**Loop gain with every block extracted.** With gd_bias extracted as well, the channel's buf_ac
+**Loop gain with every block extracted.** With gd_bias extracted as well (and the cells still
+carrying the per-layer nofill markers that changed their extracted capacitance), the channel's buf_ac
 gave a phase margin of −224.8° into 5 pF at ff_hot and −22° with the wire alone at tt, while the
 same deck in gd_buf's own configuration (gd_bias from its schematic) gave 84° and 73°. Two faults
 of the deck added up. The loops of the bench shared their gd_bias cells (the 5 pF loop with the
