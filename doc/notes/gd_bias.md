@@ -89,16 +89,15 @@ resistor ring. Density and antenna checks were not run.
 
 ## Results
 
-The extracted figures of this section before the last table were made while the cell carried
-the kit's per-layer nofill markers, which changed Magic's extracted capacitance (layout notes,
-Fill exclusion). With NoMetFiller alone, `signoff run signoff/gd_bias.toml -j 2` on 23 Dec 2026
+The extracted figures further down in this section were made while the cell carried the kit's
+per-layer nofill markers, which changed Magic's extracted capacitance (layout notes, Fill
+exclusion). With NoMetFiller alone, `signoff run signoff/gd_bias.toml -j 2` on 23 Dec 2026
 ended SIGNOFF PASS and gave:
 
 | row | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
 | startup (µs) | 0.112 | 0.121 | 0.106 | ≤ 20 |
 | sink current, bias_tt, bias_ss_cold, bias_ff_hot (µA) | 5.010 | 4.172 | 6.469 | bands of 4 % |
-
 
 From `signoff sim signoff/gd_bias.toml startup` with the drawn cell alone and its two buffers
 (gd_buf schematic) as followers, the buffer inputs at the mid-reference level ramping with VDD.

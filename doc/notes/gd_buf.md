@@ -132,16 +132,15 @@ node.
 
 ## Results
 
-The extracted figures of this section before the last table were made while the cell carried
-the kit's per-layer nofill markers, which changed Magic's extracted capacitance (layout notes,
-Fill exclusion). With NoMetFiller alone, `signoff run signoff/gd_buf.toml -j 2` on 23 Dec 2026
+The extracted figures further down in this section were made while the cell carried the kit's
+per-layer nofill markers, which changed Magic's extracted capacitance (layout notes, Fill
+exclusion). With NoMetFiller alone, `signoff run signoff/gd_buf.toml -j 2` on 23 Dec 2026
 ended SIGNOFF PASS and gave:
 
 | row | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
 | buffer_pm, 5 pF (deg) | 83.3 | 83.6 | 82.8 | ≥ 60 |
 | buffer_pm_unloaded, worst of 5 pF, 2 pF, 1 pF and the wire alone (deg) | 70.4 | 72.1 | 68.3 | ≥ 60 |
-
 
 Schematic figures from `signoff sim signoff/gabdiv.toml buf_ac --corner tt,ss_cold,ff_hot -j 2` and
 likewise for noise and settle, with gd_switches and gd_trim extracted. Extracted figures of buf_ac

@@ -114,16 +114,15 @@ simulation notes, section Operating point with floating nodes.
 
 ## Layout
 
-The extracted figures of this section before the last table were made while the cell carried
-the kit's per-layer nofill markers, which changed Magic's extracted capacitance (layout notes,
-Fill exclusion). With NoMetFiller alone, `signoff run signoff/gd_sh.toml -j 2` on 23 Dec 2026
+The extracted figures further down in this section were made while the cell carried the kit's
+per-layer nofill markers, which changed Magic's extracted capacitance (layout notes, Fill
+exclusion). With NoMetFiller alone, `signoff run signoff/gd_sh.toml -j 2` on 23 Dec 2026
 ended SIGNOFF PASS and gave:
 
 | row | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
 | droop (µV) | 0.038 | 0.017 | 1.50 | ≤ 100 |
 | step_spread (mV) | 0.034 | 0.010 | 0.052 | ≤ 0.3 |
-
 
 `layout/gd_sh.py` draws the cell from the kit's sg13_hv PCells and plain shapes. The cell is
 62.2 µm wide and 71.3 µm high (4442 µm²), and the hold capacitor takes the upper 59 µm of it. Its
