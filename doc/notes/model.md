@@ -52,10 +52,10 @@ commit stands in the model records), and gave:
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| dev_max_mv, five points with code 0 | 0.0085 mV | 0.0085 mV | 0.0139 mV |
-| trim_dev_max_mv, two trimmed points | 0.0021 mV | 0.0007 mV | 0.0032 mV |
-| noise_uv, at the corner's temperature | 50.5 µV | 47.0 µV | 55.6 µV |
-| ktc_uv | 28.8 µV | 26.2 µV | 32.4 µV |
+| dev_max_mv, five points with code 0 | 0.0098 mV | 0.0146 mV | 0.0039 mV |
+| trim_dev_max_mv, two trimmed points | 0.0026 mV | 0.0003 mV | 0.0039 mV |
+| noise_uv, at the corner's temperature | 50.8 µV | 47.3 µV | 55.9 µV |
+| ktc_uv | 28.7 µV | 26.2 µV | 32.4 µV |
 
 The run of `signoff sim signoff/gabdiv.toml model --corner tt` on 23 Dec 2026 with gd_switches and
 gd_trim extracted and the other blocks from their schematics had given 0.0091 mV and 0.0031 mV.
