@@ -192,21 +192,22 @@ A Python model (gabdiv/model.py) follows each side through its cycle as a charge
 joined node. It takes every parameter from block runs at the corner: the on-chip charge of each pin
 over the range, the charge that S2 (S4) takes as it closes, the residues of the S1, S3 and S5
 openings, the S/H step and hold leakage with the follower on the hold node, the follower's gain,
-common-mode rejection and offset, the buffer noise and the capacitance of every trim code. The
-equations and the benches behind each parameter are in the channel model notes. The model bench
-compares the model's ΔV with the transistors' at (50, 250), (100, 200), (150, 150), (200, 100) and
-(250, 50) pF.
+common-mode rejection and offset, the buffer noise, the capacitance of every trim code and the
+capacitance of each trim bit over the pin's swing. The equations and the benches behind each
+parameter are in the channel model notes. The model bench compares the model's ΔV with the
+transistors' at (50, 250), (100, 200), (150, 150), (200, 100) and (250, 50) pF with code 0, and at
+144/156 pF with code +48 and 158/142 pF with code −63.
 
-| corner | ΔV model − transistors, worst | either output, worst | model noise at the corner's temperature |
-|---|---|---|---|
-| tt | 0.0091 mV | 0.035 mV | 56.8 µV rms |
-| ss_cold | 0.0079 mV | 0.037 mV | 53.4 µV rms |
-| ff_hot | 0.0057 mV | 0.041 mV | 61.9 µV rms |
+| corner | ΔV model − transistors, code 0 | trimmed points | model noise at the corner's temperature | kT/C_H alone |
+|---|---|---|---|---|
+| tt | 0.0098 mV | 0.0026 mV | 50.8 µV rms | 28.7 µV |
+| ss_cold | 0.0146 mV | 0.0003 mV | 47.3 µV rms | 26.2 µV |
+| ff_hot | 0.0039 mV | 0.0039 mV | 55.9 µV rms | 32.4 µV |
 
-The model bench runs in CI at tt for the row model_agree (limit 0.3 mV). The three corners above
-come from `make records` on commit 674abe6 (22 Dec 2026), with gd_switches and gd_trim extracted
-and the other blocks from their schematics. Both outputs of the model sit about 0.03 mV above the
-transistors', which cancels in ΔV.
+The model bench runs in CI at tt for the rows model_agree (limit 0.3 mV), model_trim_agree (a
+project row, 0.05 mV) and model_ktc (a project row, 33 µV, the hold capacitor's budget). The three
+corners above come from `make records` on 23 Dec 2026 with every block extracted, whose commit the
+model records name.
 
 ### Long records
 
@@ -216,10 +217,10 @@ the model records.
 
 | record | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
-| tracking error over a 21 × 21 grid of C_D+ and C_D− from 50 pF to 250 pF | 0.072 mV at 180/50 pF | 0.096 mV at 200/50 pF | 0.045 mV at 140/50 pF | 1.5 mV (tracking) |
-| residual zero after the trim procedure, imbalance −12 pF to +12 pF in 0.1 pF steps | 0.396 mV at −5.8 pF | 0.434 mV at −5.3 pF | 0.342 mV at −6.1 pF | 0.6 mV (zero_trim) |
-| ΔV error with the equation at 125 pF while C_ref is 5 % low | 3.25 mV | 3.27 mV | 3.32 mV | none |
-| ΔV error with the equation at 125 pF while C_ref is 5 % high | 3.48 mV | 3.42 mV | 3.55 mV | none |
+| tracking error over a 21 × 21 grid of C_D+ and C_D− from 50 pF to 250 pF | 0.104 mV at 220/50 pF | 0.123 mV at 210/50 pF | 0.064 mV at 160/50 pF | 1.5 mV (tracking) |
+| residual zero after the trim procedure, imbalance −12 pF to +12 pF in 0.1 pF steps | 0.396 mV at +6.8 pF | 0.427 mV at +6.4 pF | 0.344 mV at +3.0 pF | 0.6 mV (zero_trim) |
+| ΔV error with the equation at 125 pF while C_ref is 5 % low | 3.28 mV | 3.22 mV | 3.35 mV | none |
+| ΔV error with the equation at 125 pF while C_ref is 5 % high | 3.52 mV | 3.45 mV | 3.58 mV | none |
 
 Every record meets its row's limit. The residual zero of the fine sweep is larger than that of the
 five transistor points of the zero_trim row, because its worst imbalance falls about half a trim
