@@ -8,6 +8,8 @@ from pathlib import Path
 BENCHES = ["power", "closing", "sh_step", "buf_ac", "settle", "trim_dnl"]
 LINE = re.compile(r"^(\w+) ([^:]+): (.*)$")
 PAIR = re.compile(r"^(\w+)=(\S+)$")
+MORE = re.compile(r"^(.*) and (\d+) more$")
+PRINTED = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 
 # worst case of the figures that the crossings are run for: the largest, or the smallest
 WORST = [
@@ -23,31 +25,59 @@ class CrossingDataError(Exception):
     pass
 
 
+def number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise CrossingDataError("%s: not a number: %r" % (where, text)) from None
+    if not math.isfinite(value):
+        raise CrossingDataError("%s: not a finite number: %r" % (where, text))
+    return value
+
+
+def run_figures(log_path, bench, where):
+    """Every "name = value" line of one run's own log, in the run folder beside the signoff log."""
+    run_log = Path(log_path).with_suffix("") / "spec" / bench / re.sub(r"[ =]", "_", where) / "run.log"
+    if not run_log.is_file():
+        raise CrossingDataError("%s: no such file, for %s at %s" % (run_log, bench, where))
+    figures = {}
+    for line in run_log.read_text(errors="replace").splitlines():
+        match = PRINTED.match(line.strip())
+        if match:
+            figures[match.group(1)] = number(match.group(2), run_log)
+    return figures
+
+
 def read_log(path):
-    """{bench: {where: {figure: value}}} from the lines "bench where: name=value, ..." of one run."""
+    """{bench: {where: {figure: value}}} from the lines "bench where: name=value, ..." of one run.
+
+    signoff cuts a long line with "and N more", and those figures then come from the run's own log."""
     path = Path(path)
     if not path.is_file():
         raise CrossingDataError("%s: no such file" % path)
     runs = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
+    for line_number, line in enumerate(path.read_text().splitlines(), 1):
         match = LINE.match(line.strip())
         if not match or match.group(1) not in BENCHES:
             continue
         bench, where, text = match.groups()
+        cut = MORE.match(text)
+        if cut:
+            text = cut.group(1)
         figures = {}
         for item in text.split(", "):
             pair = PAIR.match(item)
             if not pair:
-                raise CrossingDataError("%s:%d: %s at %s printed no figures: %r" % (path, number, bench, where, line))
-            try:
-                value = float(pair.group(2))
-            except ValueError:
-                raise CrossingDataError("%s:%d: not a number: %r" % (path, number, item)) from None
-            if not math.isfinite(value):
-                raise CrossingDataError("%s:%d: not a finite number: %r" % (path, number, item))
-            figures[pair.group(1)] = value
+                raise CrossingDataError("%s:%d: %s at %s printed no figures: %r" % (path, line_number, bench, where, line))
+            figures[pair.group(1)] = number(pair.group(2), "%s:%d" % (path, line_number))
+        if cut:
+            full = run_figures(path, bench, where)
+            if len(full) < len(figures) + int(cut.group(2)):
+                raise CrossingDataError("%s:%d: %s at %s has %d figures in its run log, fewer than the %d printed"
+                                        % (path, line_number, bench, where, len(full), len(figures) + int(cut.group(2))))
+            figures = full
         if where in runs.setdefault(bench, {}):
-            raise CrossingDataError("%s:%d: %s at %s printed twice" % (path, number, bench, where))
+            raise CrossingDataError("%s:%d: %s at %s printed twice" % (path, line_number, bench, where))
         runs[bench][where] = figures
     missing = [bench for bench in BENCHES if bench not in runs]
     if missing:

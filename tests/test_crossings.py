@@ -77,3 +77,34 @@ def test_place_in_two_logs_fails(tmp_path):
     log = crossings.read_log(write_log(tmp_path / "a.log", "tt"))
     with pytest.raises(crossings.CrossingDataError):
         crossings.merge([log, log])
+
+
+def cut_log(tmp_path, run_lines):
+    """A log whose buf_ac line signoff cut with "and 2 more", beside its run folder."""
+    log = write_log(tmp_path / "ff_3v3_hot.log", "ff_hot vdd=3.3",
+                    {"buf_ac": "headroom_mv=566, pm_deg=82.5 and 2 more"})
+    folder = tmp_path / "ff_3v3_hot" / "spec" / "buf_ac" / "ff_hot_vdd_3.3"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("\n".join(run_lines) + "\n")
+    return log
+
+
+def test_cut_line_reads_the_run_log(tmp_path):
+    log = cut_log(tmp_path, ["headroom_mv = 566", "pm_deg = 82.5", "Note: done", "pm_min_deg = 68.3",
+                             "margin_min_mv = -12.5"])
+    figures = crossings.read_log(log)["buf_ac"]["ff_hot vdd=3.3"]
+    assert figures == {"headroom_mv": 566.0, "pm_deg": 82.5, "pm_min_deg": 68.3, "margin_min_mv": -12.5}
+
+
+def test_cut_line_with_fewer_figures_fails(tmp_path):
+    with pytest.raises(crossings.CrossingDataError):
+        crossings.read_log(cut_log(tmp_path, ["headroom_mv = 566", "pm_deg = 82.5", "pm_min_deg = 68.3"]))
+    (tmp_path / "other").mkdir()
+    with pytest.raises(crossings.CrossingDataError):
+        crossings.read_log(cut_log(tmp_path / "other", ["headroom_mv = 566", "pm_deg = nan", "a = 1", "b = 2"]))
+
+
+def test_cut_line_without_its_run_folder_fails(tmp_path):
+    log = write_log(tmp_path / "a.log", "tt", {"buf_ac": "headroom_mv=566 and 3 more"})
+    with pytest.raises(crossings.CrossingDataError):
+        crossings.read_log(log)
