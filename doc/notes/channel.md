@@ -54,8 +54,22 @@ tt. With the default abstol, vntol and chgtol and gear at reltol=1e-4, 4 µs of 
 samples, at their reltol of 1e-4 and in a copy of the sources at 1e-5, and passes a row when the
 tighter run moves its figure by less than a tenth of the margin that the normal run leaves. The
 reltol is set once for every deck in the spice options of each configuration, and the copy
-tightens it there. Its run of 23 Dec 2026 on commit 674abe6, with gd_switches and gd_trim
-extracted and the short cycle's 5 ns step limit, took 19 min on 8 cores and passed every row:
+tightens it there. Its run of 23 Dec 2026 on commit 9fd1439, with every block extracted, the
+CREF snubber and the short cycle's 20 ns step limit, took 40 min on 8 cores shared with the trim
+sweep and passed every row:
+
+| bench | row | limit | reltol 1e-4 | reltol 1e-5 | shift | margin / 10 |
+|---|---|---|---|---|---|---|
+| track | function_typ | 10 mV | 0.2272 | 0.2271 | −0.0001 | 0.977 |
+| track | function | 20 mV | 0.2272 | 0.2271 | −0.0001 | 1.98 |
+| track | tracking | 1.5 mV | 0.0945 | 0.0898 | −0.0047 | 0.141 |
+| trim | zero_trim | 0.6 mV | 0.3105 | 0.3101 | −0.0004 | 0.0289 |
+| settle | settle | 50 µV | 5.6764 | 5.6774 | +0.0010 | 4.43 |
+| droop | droop | 100 µV | 0.08956 | 0.09864 | +0.00908 | 9.99 |
+
+The 20 ns step therefore stands on this check. The run before it, on commit 674abe6 with
+gd_switches and gd_trim extracted and the 5 ns step limit, took 19 min on 8 cores and passed
+every row:
 
 | bench | row | limit | reltol 1e-4 | reltol 1e-5 | shift | margin / 10 |
 |---|---|---|---|---|---|---|
