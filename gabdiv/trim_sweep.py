@@ -102,7 +102,8 @@ def record(run_folder, commit):
              "# Trim sweep", "",
              "The short cycle of the channel ran at every trim code from -63 to +63 at each imbalance below, "
              "split about 150 pF, with the cells and corner header of `signoff sim` (run folder %s, commit %s). "
-             "A failed point is one whose ngspice run stopped or printed no reading." % (run_folder, commit), "",
+             "A failed point is one whose ngspice run stopped or printed no reading. The mean run is the wall time "
+             "of one point's ngspice run, which grows with the load of the machine." % (run_folder, commit), "",
              "| corner | imbalance (pF) | runs | failures | failed codes | mean run (s) |",
              "|---|---|---|---|---|---|"]
     total = 0
