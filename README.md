@@ -30,47 +30,67 @@ and Vrba, in Robotics, Automation and Control, I-Tech, 2008), sections 2.1 to 2.
 
 ## Results
 
-The figures below come from the whole `signoff run` of every configuration (`make test`) on
-commit 674abe6, 22 December 2026, which ended SIGNOFF PASS on gabdiv.toml, gd_switches.toml and
-gd_trim.toml. gd_switches and gd_trim were simulated from their extracted layouts (capacitance
-only), and gd_bias, gd_sh and gd_buf from their schematics with estimated wire loads, which signoff
-reports as "met on the schematic". Mismatch rows draw five fixed-seed samples at tt, and the noise
-row runs each corner at 70 C.
+The figures below come from the whole `signoff run` of every configuration in the clean-clone
+`.ci/run` of commit 1db19d0 (23 December 2026), which ended SIGNOFF PASS on all six configurations:
+gabdiv.toml, gd_switches.toml, gd_trim.toml, gd_sh.toml, gd_buf.toml and gd_bias.toml. Every block
+of the channel was simulated from its extracted layout (capacitance only), and the pad and
+between-block wiring from the top cell's estimates. Mismatch rows draw five fixed-seed samples at
+tt, and the noise row runs each corner at 70 C.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| power_typ | ≤ 0.8 mW | 0.339 | | | met |
-| function_typ | ≤ 10 mV | 0.305 | | | met |
-| function | ≤ 20 mV | 0.305 | 0.282 | 0.387 | met |
-| tracking | ±1.5 mV | 0.073 | 0.100 | 0.042 | met |
-| tracking_stretch | ±0.5 mV | 0.073 | 0.100 | 0.042 | met (stretch) |
-| tracking_mc | ±1.5 mV | 0.064 to 0.118 | | | met |
-| zero_trim | ≤ 0.6 mV | 0.308 | 0.331 | 0.017 | met |
-| zero_trim_mc | ≤ 0.6 mV | 0.253 to 0.403 | | | met |
-| droop | ≤ 100 µV | 0.017 | 0.020 | 4.25 | met |
-| droop_stretch | ≤ 30 µV | 0.017 | 0.020 | 4.25 | met (stretch) |
-| settle | ≤ 50 µV | 5.28 | 5.35 | 6.52 | met |
-| buffer_pm | ≥ 60 deg | 82.5 | 82.8 | 82.0 | met |
-| noise at 70 C, estimate | ≤ 80 µV rms | 61.2 | 60.8 | 61.9 | met |
-| startup | ≤ 20 µs | −0.27 | −0.29 | −0.29 | met |
-| model_agree | ≤ 0.3 mV | 0.0091 | | | met |
-| trim_step (project row, extracted gd_trim) | ≤ 0.18 LSB | 0.072 | 0.065 | 0.080 | met |
-| gd_switches: closing (worse of S2 and S4) | ≤ 0.15 mV | 0.045 | 0.041 | 0.023 | met |
-| gd_trim: trim_step | ≤ 0.18 LSB | 0.072 | 0.065 | 0.080 | met |
+| power_typ | ≤ 0.8 mW | 0.348 |  |  | met |
+| function_typ | ≤ 10 mV | 0.227 |  |  | met |
+| function | ≤ 20 mV | 0.227 | 0.207 | 0.293 | met |
+| tracking | ±1.5 mV | 0.0945 | 0.108 | 0.0635 | met |
+| tracking_stretch | ±0.5 mV | 0.0945 | 0.108 | 0.0635 | met (stretch) |
+| tracking_mc | ±1.5 mV | 0.0832 to 0.11 | | | met |
+| zero_trim | ≤ 0.6 mV | 0.31 | 0.335 | 0.0188 | met |
+| zero_trim_mc | ≤ 0.6 mV | 0.255 to 0.35 | | | met |
+| droop | ≤ 100 µV | 0.0896 | 0.013 | 1.53 | met |
+| droop_stretch | ≤ 30 µV | 0.0896 | 0.013 | 1.53 | met (stretch) |
+| settle | ≤ 50 µV | 5.68 | 5.74 | 6.91 | met |
+| buffer_pm | ≥ 60 deg | 83.3 | 83.6 | 82.8 | met |
+| noise at 70 C, estimate | ≤ 80 µV rms | 54.6 | 53.6 | 55.9 | met |
+| startup | ≤ 20 µs | -0.245 | 0.104 | -0.257 | met |
+| model_agree | ≤ 0.3 mV | 0.00977 |  |  | met |
+| model_trim_agree (project row) | ≤ 0.05 mV | 0.00262 |  |  | met |
+| model_ktc (project row) | ≤ 33 µV | 28.7 |  |  | met |
+| trim_step (project row, extracted gd_trim) | ≤ 0.18 LSB | 0.0717 | 0.0649 | 0.0798 | met |
+| gd_switches: closing (worse of S2 and S4) | ≤ 0.15 mV | 0.0458 | 0.041 | 0.0233 | met |
+| gd_trim: trim_step | ≤ 0.18 LSB | 0.0717 | 0.0649 | 0.0798 | met |
+| gd_sh: droop | ≤ 100 µV | 0.0376 | 0.0169 | 1.5 | met |
+| gd_sh: step_spread (project row) | ≤ 0.3 mV | 0.0339 | 0.00997 | 0.0525 | met |
+| gd_buf: buffer_pm | ≥ 60 deg | 83.3 | 83.6 | 82.8 | met |
+| gd_buf: buffer_pm_unloaded (project row) | ≥ 60 deg | 70.4 | 72.1 | 68.3 | met |
+| gd_bias: startup | ≤ 20 µs | 0.112 | 0.121 | 0.106 | met |
+| gd_bias: bias_tt, bias_ss_cold, bias_ff_hot (project rows, µA) | bands of 4 % | 5.01 | 4.17 | 6.47 | met |
 
-The three planted faults were caught in the same run. The whole run took 25 min on 8 cores, with
-`make records` running beside it. A clean-clone `.ci/run` of commit 80dbc86 with an empty HOME
-(23 December 2026) printed the same figures at every corner, ended SIGNOFF PASS on all three
-configurations and took 21 min 6 s on 8 cores, layout, pytest and the three configurations
-included, with `make demo` running beside it for 5 minutes. The model's agreement at ss_cold and
-ff_hot (0.0079 mV and 0.0057 mV) and its long records come from `make records` on commit 674abe6.
-signoff/pending is empty.
+The planted faults were caught in the same run: the start-up switch's drain on the gate line
+(startup row), a hold capacitor at a quarter of its area (model_ktc, a figure of the model bench),
+a bottom-plate via left out of one trim unit (LVS of gd_trim) and one rppd segment of gd_bias
+drawn short (its three bias-current rows).
 
-The datasheet in doc/ holds the functions, pins, measurement cycle, trim procedure,
-operating conditions, every figure with its source, the model's records, the plots and the layout.
-The closing and sh_step benches, the convergence check, the 30-sample mismatch sweep and the
-crossings of the ranges run outside CI, and their records are in doc/ (the design review, the
-channel notes, the mismatch record and the crossings record).
+signoff/pending holds no row of a configuration. It lists the parts of the macro that are not
+built yet (the power-down mode, `make drift`, the ratiometric evaluation and the output
+acquisition bench) and the front-end fill exclusion, which signoff's extraction cannot serve.
+
+The datasheet in doc/ holds the functions, pins, measurement cycle, trim procedure, operating
+conditions, every figure with its source, the model's agreement and records, the plots and the
+layout. The model records, the crossings of the ranges, the mismatch sweep, the convergence check
+and the trim sweep run outside CI, and their records are in doc/ (the model records, the crossings
+record, the trim sweep record, and the mismatch and channel notes).
+
+## Run time
+
+A clean clone's `.ci/run` of commit 1db19d0 with an empty HOME, on this 8-core machine with nothing
+else running (23 December 2026), took 26 min 49 s of wall time and 164 CPU-minutes (user 162 min
+59 s plus sys 1 min 13 s, as `time` printed them), against the plan's budget of 240 CPU-minutes
+and about 30 minutes. The channel's short cycles of track, trim and model take most of it. One
+short cycle of the fully extracted channel (289 MOS devices, the 150/150 pF point at tt) took
+37.4 s alone on one core. On a machine with 2 cores, where a cycle costs its lone time rather than
+the shared one, the plan's ratio puts the same CI at about 115 CPU-minutes and an hour of wall
+time, an estimate that was not run.
 
 ## Commands
 
@@ -80,9 +100,10 @@ On a fresh machine with the IHP SG13G2 kit under PDK_ROOT, ngspice and signoff:
     make test      # the layout, pytest, signoff run on every configuration in signoff/, signoff/pending
 
 `make demo` runs the track bench through `signoff sim` with every block from its schematic, and
-prints the held outputs of the nine sensor points beside the equation. `make layout` draws
-gd_switches and gd_trim into build/gds/ with the kit's KLayout Python ($PYTHON_EXE, or
-KLAYOUT_PYTHON). Runs outside CI, whose results are recorded in doc/:
+prints the held outputs of the nine sensor points beside the equation. `make layout` draws every
+block into build/gds/ with the kit's KLayout Python ($PYTHON_EXE, or KLAYOUT_PYTHON), and
+`make layout-png` draws the layout plots of the datasheet. Runs outside CI, whose results are
+recorded in doc/:
 
     make records       # the model bench at every corner, and the model's long records
     make plots         # the datasheet's plots, from the last signoff run and the records
@@ -90,6 +111,7 @@ KLAYOUT_PYTHON). Runs outside CI, whose results are recorded in doc/:
     make convergence   # track, trim, settle and droop at tt at reltol 1e-4 and 1e-5
     make mismatch      # track and trim at tt over 30 fixed-seed mismatch samples
     make crossings     # each block's shortest bench at the crossings of the supply, temperature and process ranges
+    make trim-sweep    # every trim code at two imbalances off the trim bench's grid, at ss_cold and ff_hot
 
 signoff is the project's sign-off tool and must be installed. Only a run whose last line is
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item stands in signoff/pending.

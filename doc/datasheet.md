@@ -128,30 +128,37 @@ The 3.3 V floor keeps the buffer's input pair saturated at the top of the range 
 
 ## Characteristics
 
-The figures come from the whole `signoff run` of every configuration (`make test`) on commit
-674abe6, 22 December 2026, which ended SIGNOFF PASS on gabdiv.toml, gd_switches.toml and
-gd_trim.toml. The corners are tt (3.3 V, 27 °C), ss_cold (MOS ss, 3.3 V, 0 °C, resistors,
-capacitors and bipolars wcs) and ff_hot (MOS ff, 3.6 V, 70 °C, bcs). "Channel" means the whole
-macro on transistors with gd_switches and gd_trim from their extracted layouts (capacitance only)
-and gd_bias, gd_sh and gd_buf from their schematics with estimated wire loads. The mismatch rows
-draw five fixed-seed samples at tt.
+The figures come from the whole `signoff run` of every configuration in the clean-clone `.ci/run`
+of commit 1db19d0 (23 December 2026), which ended SIGNOFF PASS on all six configurations. The corners are
+tt (3.3 V, 27 °C), ss_cold (MOS ss, 3.3 V, 0 °C, resistors, capacitors and bipolars wcs) and ff_hot
+(MOS ff, 3.6 V, 70 °C, bcs). Every block of the channel is simulated from its extracted layout
+(capacitance only), with the pad and between-block wiring from the top cell's estimates. The
+mismatch rows draw five fixed-seed samples at tt. The rows of gd_switches, gd_trim, gd_sh, gd_buf
+and gd_bias come from each drawn cell's own configuration, with its neighbours as schematics.
 
-| figure | limit | tt | ss_cold | ff_hot | source |
-|---|---|---|---|---|---|
-| supply power | ≤ 0.8 mW | 0.339 mW | | | channel |
-| worst \|held output − equation\| | ≤ 10 mV at tt, ≤ 20 mV | 0.305 mV | 0.282 mV | 0.387 mV | channel |
-| tracking error of ΔV, 50 pF to 250 pF | ±1.5 mV | 0.073 mV | 0.100 mV | 0.042 mV | channel |
-| tracking error, five mismatch samples | ±1.5 mV | 0.064 mV to 0.118 mV | | | channel |
-| residual zero after trim, −12 pF to +12 pF | ≤ 0.6 mV | 0.308 mV | 0.331 mV | 0.017 mV | channel |
-| residual zero, five mismatch samples | ≤ 0.6 mV | 0.253 mV to 0.403 mV | | | channel |
-| hold droop over 20 µs | ≤ 100 µV | 0.017 µV | 0.020 µV | 4.25 µV | channel |
-| division settling 1 µs after S2 (S4) closes, 250 pF | ≤ 50 µV | 5.28 µV | 5.35 µV | 6.52 µV | channel |
-| buffer phase margin into 5 pF | ≥ 60° | 82.5° | 82.8° | 82.0° | gd_buf and gd_bias, schematic |
-| output noise at 70 °C, estimate | ≤ 80 µV rms | 61.2 µV | 60.8 µV | 61.9 µV | gd_sh, gd_buf and gd_bias, schematic |
-| bias start-up after VDD reaches 90 % | ≤ 20 µs | −0.27 µs | −0.29 µs | −0.29 µs | channel |
-| model ΔV against transistors, five points | ≤ 0.3 mV | 0.0091 mV | | | model and channel |
-| closing charge of S2 or S4 as tracking error | ≤ 0.15 mV | 0.045 mV | 0.041 mV | 0.023 mV | gd_switches, extracted |
-| worst trim step error | ≤ 0.18 LSB | 0.072 LSB | 0.065 LSB | 0.080 LSB | gd_trim, extracted |
+| figure | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| supply power | ≤ 0.8 mW | 0.348 mW |  |  |
+| worst \|held output − equation\| | ≤ 10 mV at tt, ≤ 20 mV | 0.227 mV | 0.207 mV | 0.293 mV |
+| tracking error of ΔV, 50 pF to 250 pF | ±1.5 mV | 0.0945 mV | 0.108 mV | 0.0635 mV |
+| tracking error, five mismatch samples | ±1.5 mV | 0.083 mV to 0.110 mV |  |  |
+| residual zero after trim, −12 pF to +12 pF | ≤ 0.6 mV | 0.311 mV | 0.335 mV | 0.019 mV |
+| residual zero, five mismatch samples | ≤ 0.6 mV | 0.255 mV to 0.350 mV |  |  |
+| hold droop over 20 µs | ≤ 100 µV | 0.090 µV | 0.013 µV | 1.53 µV |
+| division settling 1 µs after S2 (S4) closes, 250 pF | ≤ 50 µV | 5.68 µV | 5.74 µV | 6.91 µV |
+| buffer phase margin into 5 pF | ≥ 60° | 83.3° | 83.6° | 82.8° |
+| buffer phase margin, worst of 5 pF, 2 pF, 1 pF and no ADC (gd_buf) | ≥ 60° | 70.4° | 72.1° | 68.3° |
+| output noise at 70 °C, estimate | ≤ 80 µV rms | 54.6 µV | 53.6 µV | 55.9 µV |
+| bias start-up after VDD reaches 90 % | ≤ 20 µs | −0.25 µs | 0.10 µs | −0.26 µs |
+| bias start-up of gd_bias alone with its buffer loads | ≤ 20 µs | 0.11 µs | 0.12 µs | 0.11 µs |
+| bias sink current of gd_bias | bands of 4 % | 5.01 µA | 4.17 µA | 6.47 µA |
+| model ΔV against transistors, five points | ≤ 0.3 mV | 0.0098 mV |  |  |
+| model ΔV against transistors, two trimmed points | ≤ 0.05 mV | 0.0026 mV |  |  |
+| model kT/C_H | ≤ 33 µV | 28.7 µV |  |  |
+| closing charge of S2 or S4 as tracking error (gd_switches) | ≤ 0.15 mV | 0.046 mV | 0.041 mV | 0.023 mV |
+| worst trim step error (gd_trim) | ≤ 0.18 LSB | 0.072 LSB | 0.065 LSB | 0.080 LSB |
+| hold droop of gd_sh alone | ≤ 100 µV | 0.038 µV | 0.017 µV | 1.50 µV |
+| held-step spread, 1.15 V to 1.93 V (gd_sh) | ≤ 0.3 mV | 0.034 mV | 0.010 mV | 0.052 mV |
 
 The stretch goals of the specification are met too: tracking within ±0.5 mV and droop under
 30 µV, at every corner. Noise is an estimate, because ngspice has no periodic noise analysis: kT/C
@@ -159,15 +166,18 @@ of the hold capacitor in hold added in power to the buffer's output noise from 1
 negative start-up time means that the reference current is within 5 % of its running value before
 VDD reaches 90 %. The droop at tt and ss_cold is below what the simulator resolves and only says
 that the hold leakage is under about 0.01 pA. At ff_hot it comes from gate-induced leakage of the
-track switch's PMOS (0.97 pA at 1.15 V).
+track switch's PMOS.
 
-The planted faults of the project are each caught in the same run: a start-up pull-up with its gate
-on VDD fails the start-up row, a hold capacitor drawn at a quarter of its area fails the noise row
-at two of the three corners (83.5 µV rms at ff_hot), and a bottom-plate via left out of two trim units fails the LVS of gd_trim.
+The planted faults of the project are each caught in the same run: the start-up switch's drain on
+the gate line fails the start-up row, a hold capacitor drawn at a quarter of its area fails the
+model_ktc row of the model bench (the model's kT/C_H term), a bottom-plate via left out of two trim
+units fails the LVS of gd_trim, and an rppd segment of gd_bias drawn short fails its three
+bias-current rows.
 
-Other figures of the same run at tt: the node capacitance is 0.307 pF on CREF and 5.90 pF on DP
-and DN, the bias draws 15.1 µA, each buffer draws 48.8 µA, and the extracted pin loads of
-gd_switches are 80.8 fF on CREF and 39.44 fF and 39.45 fF on DP and DN.
+Other figures of the same run at tt: the node capacitance is 1.31 pF on CREF (the snubber's 1 pF
+included) and 5.91 pF on DP and DN. From `make crossings` of 23 Dec 2026 at tt, the bias draws
+15.4 µA and the extracted pin loads of gd_switches are 80.8 fF on CREF and 39.48 fF and 39.49 fF
+on DP and DN.
 
 ## Plots
 
