@@ -48,7 +48,7 @@ sections 2.1 to 2.6.
 The top cell adds the pad protection (2 kV diodes to each rail on VREFH, VREFL, CREF, DP and DN),
 a snubber of about 50 Ω and 1 pF from CREF to VSS, and estimates of the pads and of the wiring from
 the pads to the blocks and between them. The snubber damps the tank that the CREF pin's on-chip
-capacitance forms with the lead inductance of C_ref while S2 and S4 are open, which otherwise
+capacitance forms with the inductance of C_ref's leads while S2 and S4 are open, which otherwise
 rings at about 9 GHz after every division. Each buffer carries a 2 pF capacitor on its output, so
 it keeps its phase margin when the ADC disconnects between samples and needs no minimum load.
 
