@@ -128,4 +128,7 @@ Convergence (`make convergence`, 23 Dec 2026, every block extracted, at tt): rel
 droop by +9.1 nV, each under a tenth of its margin (14.1 uV for tracking, 28.9 uV for zero_trim).
 It was not run at ss_cold or ff_hot. The record is in the channel notes (Run time and tolerance).
 
-@MISMATCH@
+Mismatch (`make mismatch`, 23 Dec 2026, every block extracted): over 30 fixed-seed samples at tt,
+tracking worst 0.130 mV (mean 0.099 mV, sigma 0.010 mV) and the residual zero after trim worst
+0.389 mV (mean 0.325 mV, sigma 0.042 mV). No sample failed. The record, with the earlier runs, is
+in the design notes (Mismatch sweep).

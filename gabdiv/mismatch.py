@@ -11,7 +11,7 @@ LIMITS = ROOT / "signoff" / "gabdiv.limits.toml"
 CORNER = "tt"
 SAMPLES = 30
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
-SEED = re.compile(r"^\.option seed=(\d+)\s*$", re.MULTILINE)
+SEED = re.compile(r"^\.option seed=(\d+)(?:\s.*)?$", re.MULTILINE)
 
 # the worst of each figure is its largest, its smallest or its largest magnitude; None has no worst
 FIGURES = {

@@ -98,3 +98,11 @@ def test_run_without_seed_fails(tmp_path):
     (folder / "header.spice").write_text(".temp 27\n")
     with pytest.raises(mismatch.MismatchDataError, match="seed"):
         mismatch.read_run(folder, list(TRACK))
+
+
+def test_seed_beside_other_options(tmp_path):
+    folder = tmp_path / "tt_sample_7"
+    folder.mkdir()
+    (folder / "header.spice").write_text("* tt sample\n.option seed=7 method=gear reltol=1e-4\n.temp 27\n")
+    assert mismatch.SEED.findall((folder / "header.spice").read_text()) == ["7"]
+    assert mismatch.SEED.findall(".option seedless=3\n.option seed=x\n") == []

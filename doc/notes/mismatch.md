@@ -8,7 +8,7 @@ outside CI, to show the spread behind those five. Each sample is one draw of the
 sections (mos_tt_mismatch, res_typ_mismatch, cap_typ_mismatch) with the ngspice seed equal to the
 sample number, 1 to 30, so a rerun draws the same circuits.
 
-The sweep has been run twice on 22 December 2026, both times with
+The sweep was run twice on 22 December 2026 and once on 23 December 2026, each time with
 
     signoff sim signoff/gabdiv.toml track --corner tt --samples 30 --out build/signoff/mismatch_track
     signoff sim signoff/gabdiv.toml trim --corner tt --samples 30 --out build/signoff/mismatch_trim
@@ -17,7 +17,9 @@ The sweep has been run twice on 22 December 2026, both times with
 which are the steps of `make mismatch` (the runs gave `-j 2` or `-j 3`, which sets only the
 number of parallel runs). The first run simulated every block from its schematic (commit 992df65).
 The second simulated gd_switches and gd_trim from their extracted layouts and the other blocks
-from their schematics (commit d451f95, before the short cycle got its 10 ns step limit). The two
+from their schematics (commit d451f95, before the short cycle got its 10 ns step limit). The third
+simulated every block from its extracted layout, with the CREF snubber and the 20 ns step
+(commit 1db19d0, `-j 4`, track and trim side by side, 37 min and 57 min on eight shared cores). The two
 sims of the first run took 29 min 44 s (track) and 51 min 32 s (trim), and those of the second
 35 min and 88 min, each pair side by side on eight shared cores. Each also ran tt without mismatch, which is the nominal column below. `gabdiv.mismatch`
 reads every figure and the seed from each sample's run folder (`spec/BENCH/tt_sample_N/command.log`
@@ -30,6 +32,27 @@ Standard deviations are sample standard deviations over the thirty samples. The 
 tightest binding row of the figure at tt. The worst of a figure is its largest value, except for
 dv_zero_mv (largest magnitude) and step_min_mv (smallest), and the node capacitances, which have
 none.
+
+### Every block extracted
+
+| figure | row, limit | nominal tt | worst (sample) | mean | sigma | least | greatest |
+|---|---|---|---|---|---|---|---|
+| track.err_max_mv | tracking_mc, 1.5 mV | 0.0945 | 0.130 (16) | 0.0987 | 0.010 | 0.0828 | 0.130 |
+| track.abs_err_max_mv | function_typ, 10 mV | 0.227 | 2.647 (16) | 1.289 | 0.67 | 0.0861 | 2.647 |
+| track.dv_zero_mv | | 0.0001 | 4.437 (16) | 0.0037 | 1.69 | −3.122 | 4.437 |
+| track.cnode_cref_pf | | 1.3101 | | 1.3100 | 0.00039 | 1.3093 | 1.3108 |
+| track.cnode_dp_pf | | 5.9107 | | 5.9111 | 0.0011 | 5.9093 | 5.9136 |
+| track.cnode_dn_pf | | 5.9107 | | 5.9110 | 0.00077 | 5.9096 | 5.9126 |
+| trim.residual_max_mv | zero_trim_mc, 0.6 mV | 0.3105 | 0.389 (21) | 0.325 | 0.042 | 0.249 | 0.389 |
+| trim.offset_before_max_mv | | | 41.974 (16) | 38.829 | 1.06 | 37.561 | 41.974 |
+| trim.step_min_mv | | | 0.7515 (8) | 0.75173 | 0.00010 | 0.7515 | 0.7520 |
+| trim.step_max_mv | | | 0.7842 (8) | 0.78411 | 0.00006 | 0.7840 | 0.7842 |
+
+No sample fails, and signoff reports both mismatch rows met with the same worst samples (16 and
+21). The offset before trim and the steps of the nominal run were not printed in this record's
+table. Against the run with only gd_switches and gd_trim extracted, the zero offset spreads less
+(sigma 1.69 mV against 1.94 mV) and the residual after trim stays inside the 0.43 mV of the best
+code.
 
 ### Drawn core extracted
 
