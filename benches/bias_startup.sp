@@ -10,13 +10,13 @@ Rsup vdd_drv vdd 1
 Vin in_drv 0 pwl(0 {v_in*env_lo} {ramp_t0} {v_in*env_lo} {ramp_t0+ramp_t} {v_in})
 Rin in_drv in 10
 
-xbias vdd 0 ibp ibn gd_bias
+xbias vdd 0 vdd ibp ibn gd_bias
 
 * both buffers as followers into the adc load, each sink through its own ammeter
 Vibp ibp_buf ibp 0
 Vibn ibn_buf ibn 0
-xbufp vdd 0 ibp_buf in outp outp gd_buf
-xbufn vdd 0 ibn_buf in outn outn gd_buf
+xbufp vdd 0 vdd ibp_buf in outp outp gd_buf
+xbufn vdd 0 vdd ibn_buf in outn outn gd_buf
 Cadc_p outp 0 5p
 Cadc_n outn 0 5p
 

@@ -4,7 +4,7 @@ vsup vdd 0 {vdd}
 
 * Every loop has a gd_bias of its own, because the ac sources of all loops act at once and two
 * loops on one bias cell couple through its shared sink gate line. The spare output sinks from VDD.
-xbias vdd 0 ibp vdd gd_bias
+xbias vdd 0 vdd ibp vdd gd_bias
 
 * follower on its hold capacitor, loop broken at inn
 * The test signal is a voltage in series from OUT, which is low-impedance, to INN, a gate, so
@@ -12,7 +12,7 @@ xbias vdd 0 ibp vdd gd_bias
 * the ac matrix so badly conditioned that the phase above 4 MHz depended on the sweep's start.
 vbufsup vdd vdd_buf 0
 vbias_out ibp_buf ibp 0
-xbuf vdd_buf 0 ibp_buf inp inn out gd_buf
+xbuf vdd_buf 0 vdd_buf ibp_buf inp inn out gd_buf
 vhold hold_dc 0 1.5
 rhold hold_dc inp 1G
 xchold inp 0 cap_cmim w=57.7u l=57.7u
@@ -21,12 +21,12 @@ cadc out 0 5p
 xcw out 0 cparasitic c=60f
 
 * the same loop with lighter adc loads, down to the wire estimate alone while the adc is disconnected
-xbias_wire vdd 0 ib_wire vdd gd_bias
-xbias_1p vdd 0 ib_1p vdd gd_bias
-xbias_2p vdd 0 ib_2p vdd gd_bias
-xbuf_wire vdd 0 ib_wire inp_wire inn_wire out_wire gd_buf
-xbuf_1p vdd 0 ib_1p inp_1p inn_1p out_1p gd_buf
-xbuf_2p vdd 0 ib_2p inp_2p inn_2p out_2p gd_buf
+xbias_wire vdd 0 vdd ib_wire vdd gd_bias
+xbias_1p vdd 0 vdd ib_1p vdd gd_bias
+xbias_2p vdd 0 vdd ib_2p vdd gd_bias
+xbuf_wire vdd 0 vdd ib_wire inp_wire inn_wire out_wire gd_buf
+xbuf_1p vdd 0 vdd ib_1p inp_1p inn_1p out_1p gd_buf
+xbuf_2p vdd 0 vdd ib_2p inp_2p inn_2p out_2p gd_buf
 rhold_wire hold_dc inp_wire 1G
 rhold_1p hold_dc inp_1p 1G
 rhold_2p hold_dc inp_2p 1G
@@ -43,16 +43,16 @@ xcw_1p out_1p 0 cparasitic c=60f
 xcw_2p out_2p 0 cparasitic c=60f
 
 * common-mode rejection: vcm drives inp and rides on the feedback path, so out = vcm / cmrr
-xbias_cm vdd 0 ibn vdd gd_bias
-xcm vdd 0 ibn cm_inp cm_inn cm_out gd_buf
+xbias_cm vdd 0 vdd ibn vdd gd_bias
+xcm vdd 0 vdd ibn cm_inp cm_inn cm_out gd_buf
 vcm cm_inp 0 dc 1.5 ac 1
 vcm_fb cm_inn cm_out dc 0 ac 1
 cadc_cm cm_out 0 5p
 xcw_cm cm_out 0 cparasitic c=60f
 
 * headroom at the top of the held range, own bias so the loop-gain instance is untouched
-xbias_sat vdd 0 ibs vdd gd_bias
-xsat vdd 0 ibs sat_inp sat_out sat_out gd_buf
+xbias_sat vdd 0 vdd ibs vdd gd_bias
+xsat vdd 0 vdd ibs sat_inp sat_out sat_out gd_buf
 vsat sat_inp 0 1.93
 cadc_sat sat_out 0 5p
 
@@ -83,11 +83,11 @@ xrp11 sat_mir sat_vcp sat_a1 vdd sg13_hv_pmos w=10u l=1u ng=1
 xrp12 sat_out_copy sat_vcp sat_a2 vdd sg13_hv_pmos w=10u l=1u ng=1
 
 * follower error at the bottom and middle of the held range, the top one is xsat
-xbias_follower vdd 0 ib_low ib_mid gd_bias
-xfollower_low vdd 0 ib_low low_in low_out low_out gd_buf
+xbias_follower vdd 0 vdd ib_low ib_mid gd_bias
+xfollower_low vdd 0 vdd ib_low low_in low_out low_out gd_buf
 vlow low_in 0 1.15
 cadc_low low_out 0 5p
-xfollower_mid vdd 0 ib_mid mid_in mid_out mid_out gd_buf
+xfollower_mid vdd 0 vdd ib_mid mid_in mid_out mid_out gd_buf
 vmid mid_in 0 1.5
 cadc_mid mid_out 0 5p
 

@@ -81,7 +81,7 @@ Cadc_p outp 0 5p
 Cadc_n outn 0 5p
 
 xdut vdd 0 vrefh vrefl cref dp dn s1 s2 s3 s4 s5 sht_p sht_n shb_p shb_n
-+ t0 t1 t2 t3 t4 t5 t6 outp outn gabdiv
++ t0 t1 t2 t3 t4 t5 t6 outp outn vdd gabdiv
 
 .tran 10n {t_stairs+21*t_level}
 

@@ -13,12 +13,12 @@ vsh_bot sh_bot 0 {vdd}
 vhold hold 0 dc 1.5 ac 1
 
 * follower, input from a noiseless source
-xbias vdd 0 ibp ibn gd_bias
-xbuf vdd 0 ibp inp out out gd_buf
+xbias vdd 0 vdd ibp ibn gd_bias
+xbuf vdd 0 vdd ibp inp out out gd_buf
 vin inp 0 dc 1.5 ac 1
 cadc out 0 5p
 xcw out 0 cparasitic c=60f
-xbuf_spare vdd 0 ibn spare_inp spare_out spare_out gd_buf
+xbuf_spare vdd 0 vdd ibn spare_inp spare_out spare_out gd_buf
 vspare_in spare_inp 0 1.5
 cadc_spare spare_out 0 5p
 

@@ -6,7 +6,7 @@
 
 * stand-alone bias with its outputs held where the buffers' diodes sit
 Vbias_sup bias_vdd 0 {vdd}
-xbias_probe bias_vdd 0 bias_ibp bias_ibn gd_bias
+xbias_probe bias_vdd 0 bias_vdd bias_ibp bias_ibn gd_bias
 Vbias_ibp bias_vdd bias_ibp_sense {0.9}
 Rbias_ibp bias_ibp_sense bias_ibp 1
 Vbias_ibn bias_vdd bias_ibn_sense {0.9}

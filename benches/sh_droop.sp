@@ -15,9 +15,9 @@ Cnode_lo in_lo 0 200p
 Cnode_hi in_hi 0 200p
 
 * each hold node drives its follower into the adc load, as in the top cell
-xbias vdd 0 ib_lo ib_hi gd_bias
-xbuf_lo vdd 0 ib_lo hold_lo out_lo out_lo gd_buf
-xbuf_hi vdd 0 ib_hi hold_hi out_hi out_hi gd_buf
+xbias vdd 0 vdd ib_lo ib_hi gd_bias
+xbuf_lo vdd 0 vdd ib_lo hold_lo out_lo out_lo gd_buf
+xbuf_hi vdd 0 vdd ib_hi hold_hi out_hi out_hi gd_buf
 xcw_hold_lo hold_lo 0 cparasitic c=10f
 xcw_hold_hi hold_hi 0 cparasitic c=10f
 Cadc_lo out_lo 0 5p

@@ -21,11 +21,11 @@ Cnode_hi in_hi 0 200p
 * each hold node drives its follower into the adc load
 * The follower's input charge changes as it settles after the bottom plate is grounded again, so a
 * fixed gate estimate here gave a held step of the wrong slope over the range.
-xbias_a vdd 0 ib_lo ib_mid gd_bias
-xbias_b vdd 0 ib_hi vdd gd_bias
-xbuf_lo vdd 0 ib_lo hold_lo out_lo out_lo gd_buf
-xbuf_mid vdd 0 ib_mid hold_mid out_mid out_mid gd_buf
-xbuf_hi vdd 0 ib_hi hold_hi out_hi out_hi gd_buf
+xbias_a vdd 0 vdd ib_lo ib_mid gd_bias
+xbias_b vdd 0 vdd ib_hi vdd gd_bias
+xbuf_lo vdd 0 vdd ib_lo hold_lo out_lo out_lo gd_buf
+xbuf_mid vdd 0 vdd ib_mid hold_mid out_mid out_mid gd_buf
+xbuf_hi vdd 0 vdd ib_hi hold_hi out_hi out_hi gd_buf
 xcw_hold_lo hold_lo 0 cparasitic c=10f
 xcw_hold_mid hold_mid 0 cparasitic c=10f
 xcw_hold_hi hold_hi 0 cparasitic c=10f

@@ -43,9 +43,18 @@ Rsensor_com sensor_com 0 20
 * trim pins
 .include trim_code.sp
 
+* enable
+* EN is a CMOS level of the supply, so it follows VDD through a ramp. en_ctl scales it as a pulse,
+* 1 running the macro and 0 powering it down. The defaults hold EN high for every bench that keeps
+* them; the power-down benches set the pulse.
+.param en_v1=1 en_v2=1 en_td=1 en_tr=5n en_pw=1 en_per=2
+Ven_ctl en_ctl 0 pulse({en_v1} {en_v2} {en_td} {en_tr} {en_tr} {en_pw} {en_per})
+Ben en_drv 0 v=v(vdd)*v(en_ctl)
+Ren en_drv en 50
+
 * adc inputs
 Cadc_p outp 0 5p
 Cadc_n outn 0 5p
 
 xdut vdd 0 vrefh vrefl cref dp dn s1 s2 s3 s4 s5 sht_p sht_n shb_p shb_n
-+ t0 t1 t2 t3 t4 t5 t6 outp outn gabdiv
++ t0 t1 t2 t3 t4 t5 t6 outp outn en gabdiv

@@ -1,9 +1,9 @@
 * gabdiv top cell
 .subckt gabdiv VDD VSS VREFH VREFL CREF DP DN S1 S2 S3 S4 S5 SHT_P SHT_N SHB_P SHB_N
-+ T0 T1 T2 T3 T4 T5 T6 OUTP OUTN
++ T0 T1 T2 T3 T4 T5 T6 OUTP OUTN EN
 
 * bias
-xbias VDD VSS ibp ibn gd_bias
+xbias VDD VSS EN ibp ibn gd_bias
 
 * switch network
 xsw VDD VSS VREFH VREFL CREF DP DN S1 S2 S3 S4 S5 gd_switches
@@ -13,8 +13,8 @@ xshp VDD VSS DP holdp SHT_P SHB_P gd_sh
 xshn VDD VSS DN holdn SHT_N SHB_N gd_sh
 
 * output buffers as followers
-xbufp VDD VSS ibp holdp OUTP OUTP gd_buf
-xbufn VDD VSS ibn holdn OUTN OUTN gd_buf
+xbufp VDD VSS EN ibp holdp OUTP OUTP gd_buf
+xbufn VDD VSS EN ibn holdn OUTN OUTN gd_buf
 
 * trim
 xtrim VDD VSS DP DN T0 T1 T2 T3 T4 T5 T6 gd_trim

@@ -1,4 +1,12 @@
-.subckt gd_buf VDD VSS IB INP INN OUT
+.subckt gd_buf VDD VSS EN IB INP INN OUT
+
+* power-down
+* EN low pulls IB to VDD, which turns off every pmos source and so every branch, and holds OUT at
+* VSS so that the ADC input is defined.
+xmeninvn enb EN VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum inverter, drives only xmpdout
+xmeninvp enb EN VDD VDD sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum inverter, drives only xmpdout
+xmpdib IB EN VDD VDD sg13_hv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ small, off it leaks ppm of the 5 uA diode; on it holds the pmos sources off
+xmpdout OUT enb VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ small, empties 7 pF of output and ADC load in about 0.2 us; off it adds under 1 fF to OUT
 
 * bias from the 5 uA sink on IB
 xmpb IB IB VDD VDD sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 5 uA diode, one 10 um finger, the unit of the pmos sources
