@@ -12,7 +12,10 @@ ROW_GAP = {"same": 1.0, "well": 3.0}
 # nets that leave their row run on a metal3 spine each, left of the rows; pins end at an edge
 SPINES = ["VSS", "VDD", "IB", "INP", "INN", "OUT", "tail", "vbn", "vcn", "vcp", "mir", "f1", "f2"]
 PINS_TOP = ["VDD", "IB", "INP", "INN"]
-PINS_BOTTOM = ["VSS", "OUT"]
+PINS_BOTTOM = ["VSS", "OUT", "EN"]
+
+# EN and enb run on short spines in line with INP and INN, below the input pair where those end
+LOCAL_SPINES = {"EN": "INP", "enb": "INN"}
 
 
 def finger(w, l, source, gate, drain):
@@ -57,6 +60,13 @@ def mirror_row():
         finger(2, 4, "VDD", "mir", "a2"),
         finger(10, 1, "a2", "vcp", "OUT"),
     ])
+
+
+def power_down_rows():
+    # xmpdout first, beside the out spine
+    nmos = ("nmosHV", "ptap", "VSS", [finger(0.3, 1, "VSS", "enb", "OUT"), finger(0.3, 0.45, "VSS", "EN", "enb")])
+    pmos = ("pmosHV", "ntap", "VDD", [finger(0.3, 0.4, "VDD", "EN", "enb"), finger(0.3, 1, "VDD", "EN", "IB")])
+    return nmos, pmos
 
 
 class Pen(Mirror):
@@ -188,9 +198,17 @@ def draw_gd_buf():
     height = boxes[-1][3] + 1.5
     width = max(max(b[2] for b in boxes), x_rows + cap_side + 2.0) + 1.0
 
+    # power-down rows between the out spine and the capacitor, below the out strap
+    nmos, pmos = power_down_rows()
+    x_pd = spines["OUT"] + 0.4
+    routes = {**spines, **{net: spines[place] for net, place in LOCAL_SPINES.items()}}
+    pd_nmos = draw_row(pen, nmos, x_pd, 21.0, routes, reach)
+    pd_pmos = draw_row(pen, pmos, x_pd, pd_nmos[3] + ROW_GAP["well"] + 1.24, routes, reach)
+    canvas.box("thickox", x_pd - 1.0, pd_nmos[1] - 1.0, max(pd_nmos[2], pd_pmos[2]) + 0.6, pd_pmos[3] + 1.0)
+
     # spines and pins
-    for net in SPINES:
-        x = spines[net]
+    for net in SPINES + list(LOCAL_SPINES):
+        x = routes[net]
         ys = reach[net]
         low = 0.0 if net in PINS_BOTTOM else min(ys) - 0.3
         high = height if net in PINS_TOP else max(ys) + 0.3

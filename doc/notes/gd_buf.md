@@ -16,10 +16,18 @@ for `vcn` and xmpc for `vcp`, each fed 5 µA.
 | port | direction | function |
 |---|---|---|
 | VDD, VSS | supply | 3.3 V to 3.6 V, ground |
+| EN | in | enable, VDD-level CMOS, low powers the cell down |
 | IB | in | bias, gd_bias sinks 5 µA from this pin |
 | INP | in | non-inverting input, the hold node |
 | INN | in | inverting input, tied to OUT in the top cell |
 | OUT | out | follower output into 5 pF |
+
+## Power-down
+
+With EN low, xmpdib (0.3 µm by 1 µm pmos) pulls IB to VDD, which turns off every pmos source and
+so every branch of the cell, and xmpdout (0.3 µm by 1 µm nmos) holds OUT at VSS, so that the ADC
+input is defined. xmpdout takes its gate from a minimum inverter on EN (xmeninvn and xmeninvp),
+which drives nothing else. With EN high both devices are off.
 
 ## Operating point
 
@@ -90,8 +98,8 @@ settled long before it is read, 2 µs into the hold. It also lowers the buffer's
 
 The cell is drawn once by `layout/gd_buf.py` and measures 77.0 µm by 121.3 µm. Every device is a
 single-finger sg13_hv PCell, so Magic extracts each finger as one device and the extracted cell
-holds 49 MOS devices (13 nmos, 36 pmos) and the capacitor, against 18 in the schematic before the
-fingers are counted. Six of the 49 are end dummies with every terminal on their row's rail, which
+holds 53 MOS devices (15 nmos, 38 pmos) and the capacitor, against 22 in the schematic before the
+fingers are counted. Six of the 53 are end dummies with every terminal on their row's rail, which
 LVS drops.
 
 From the bottom up the cell contains the capacitor and four rows, each in its own tap ring with its
@@ -104,6 +112,8 @@ fall to tracks below it.
 | input pair | own n-well and ntap ring on tail | dummy, (xmi1, xmi2, xmi2, xmi1) five times, dummy |
 | pmos sources | n-well and ntap ring on VDD | dummy, xmt, xmpbn, xmt, xmpb, xmt, xmpbc, xmt, dummy |
 | output mirror | n-well and ntap ring on VDD | xmpc, xmp11, xmp9, xmp10, xmp12 |
+| power-down nmos | ptap ring on VSS | xmpdout, xmeninvn |
+| power-down pmos | n-well and ntap ring on VDD | xmeninvp, xmpdib |
 
 All 10 µm wide devices are one 10 µm finger, the kit's largest. The pair is 2 × 10 fingers in
 ABBA order, so both devices have their centroid at the middle of the row. The sinks are 3 µm
@@ -117,10 +127,20 @@ is its source as in the schematic.
 Every net that leaves its row runs on a vertical metal3 spine in a channel on the left edge, one
 spine per net. The pins are the ends of their spines on the cell's edge.
 
+The two power-down rows sit at the side, in the lower part of the channel between the OUT spine
+and the capacitor, where only the VSS and OUT spines ran before. xmpdout is the first finger of
+its row, so its drain reaches the OUT spine over about 1.5 µm of metal2. The VDD and IB spines
+reach down to the pmos row. EN and `enb` run on short spines below the INP and INN spines, in line
+with them, since those end at the input pair's gate tracks. The matched rows and the capacitor did
+not move.
+
 | pin | layer | edge |
 |---|---|---|
 | VDD, IB, INP, INN | Metal3 | top |
-| VSS, OUT | Metal3 | bottom |
+| VSS, EN, OUT | Metal3 | bottom, EN at x = 3.0 µm between VSS and OUT |
+
+EN enters on the bottom edge, away from INP and INN on the top edge, so the digital line runs
+nowhere near the hold node's spine.
 
 The capacitor's top plate (TopMetal1) is OUT, reached through a via stack from the OUT spine, and
 its bottom plate (Metal5) is VSS. The kit's NoMetFiller marker covers the whole cell, so the chip's
@@ -128,9 +148,29 @@ metal fill lands neither in the matched rows nor beside INP, INN and OUT (see De
 density or antenna check was run.
 
 The extracted wiring adds about 6 fF to INP and INN, 1.2 fF to OUT and under 1 fF to each folding
-node.
+node. The power-down devices and their wiring add 2.1 fF to OUT (1.6 fF of it to `enb`), 6.9 fF
+to IB and 0.8 fF to INP, from the IB spine beside the INP spine, against the cell without them.
 
 ## Results
+
+With the power-down devices drawn, `signoff run signoff/gd_buf.toml -j 2` on 23 Dec 2026 ended
+SIGNOFF PASS (DRC, LVS, extraction and both rows). The figures below are from the drawn cell,
+extracted, beside those of the cell and schematic without the power-down devices, run the same
+way on the same day.
+
+| extracted figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| buffer_pm, 5 pF (deg) | 83.3 | 83.6 | 82.8 |
+| buffer_pm_unloaded, pm_min_deg (deg) | 70.4 | 72.1 | 68.3 |
+| pm_min_deg without the power-down devices (deg) | 70.4 | 72.1 | 68.3 |
+| margin_min_mv (mV) | 159 | 130 | 204 |
+| margin_min_mv without the power-down devices (mV) | 159 | 130 | 204 |
+| supply current, ibuf_ua (µA) | 50.0 | 41.5 | 64.8 |
+
+The power-down devices moved no figure by more than 0.02 deg or 0.01 mV. `signoff run
+signoff/gd_sh.toml -j 2`, whose benches load this schematic, also ended SIGNOFF PASS with its
+recorded figures. buf_ac of `signoff/gabdiv.toml` was not run with this cell, because the drawn
+gd_bias does not yet carry its EN pin and could not be extracted.
 
 The extracted figures further down in this section were made while the cell carried the kit's
 per-layer nofill markers, which changed Magic's extracted capacitance (layout notes, Fill

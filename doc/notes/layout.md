@@ -28,7 +28,7 @@ Every pin lies on its cell's edge.
 | gd_sh | HOLD | Metal2 | right |
 | gd_sh | VDD, VSS | Metal1 rails | left and right |
 | gd_buf | VDD, IB, INP, INN | Metal3 | top |
-| gd_buf | VSS, OUT | Metal3 | bottom |
+| gd_buf | VSS, EN, OUT | Metal3 | bottom, EN between VSS and OUT |
 | gd_bias | VDD | Metal3 | top |
 | gd_bias | VSS, IBN, IBP | Metal3 | bottom |
 
