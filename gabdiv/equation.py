@@ -4,6 +4,8 @@ VREFH = 2.5
 VREFL = 0.5
 C_REF = 125e-12
 C_COUPLING = 2e-12
+# on-chip capacitance of each pin at tt, as the datasheet gives it
+NODE_NOMINAL = {"cref": 1.31e-12, "dp": 5.91e-12, "dn": 5.91e-12}
 
 
 def held_voltage(c_ref, c_x, vrefh=VREFH, vrefl=VREFL):

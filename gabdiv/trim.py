@@ -1,14 +1,23 @@
-"""Production zero trim: measured sensitivity, computed code, one refinement step."""
+"""Production zero trim: a probe at the predicted code, its secant, one refinement step."""
 
+import math
+import statistics
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
 from . import spice, track
+from .equation import NODE_NOMINAL, ideal_outputs
 
-PROBE = 32
 CODE_MAX = 63
+UNIT = 0.25e-12
+# A probe predicted closer to zero goes out to 32 codes. The secant, which is also the printed
+# step, then spans the MSB and at least 20 mV, so the trim's DNL and the reading noise stay under
+# 1 % of it, and the code is interpolated inside it, where the curvature moves it by under 0.3 code.
+PROBE_MIN = 32
 IMBALANCES_PF = [-12, -8, 0, 8, 12]
 ZERO_PF = 150.0
+# one dV reading, sqrt 2 times the model's 56.8 uV rms of one output (an estimate)
+READING_NOISE = 80e-6
 
 
 def clip(code):
@@ -19,34 +28,79 @@ def sign(value):
     return 1 if value >= 0 else -1
 
 
-def zero_trim(measure):
+def nominal_step():
+    """dV of one 0.25 pF unit on D+ at zero pressure, from the equation with the nominal C_ref and
+    the datasheet's node capacitance."""
+    zero = ZERO_PF * 1e-12
+    return ideal_outputs(zero, zero, NODE_NOMINAL)[0] - ideal_outputs(zero + UNIT, zero, NODE_NOMINAL)[0]
+
+
+def probe_code(offset):
+    """The code that the nominal step predicts for an offset in volts, at least PROBE_MIN codes
+    from zero on the side that opposes the offset."""
+    predicted = clip(round(-offset / nominal_step()))
+    if abs(predicted) < PROBE_MIN:
+        return -PROBE_MIN if offset > 0 else PROBE_MIN
+    return predicted
+
+
+def readings_needed(tolerance, confidence=0.997, noise=READING_NOISE, compared=False):
+    """Readings to average per code so that their mean lies within tolerance of the true dV at the
+    two-sided confidence, or with compared, the difference of two such means.
+
+    The printed residual sets the recommended count. The SoC subtracts it as the digital fine
+    offset, so its error adds straight to the zero and should stay well below the trimmed zero's
+    own drift (up to 86 uV from 27 C to 70 C). Within 50 uV at 99.7 % takes 23 readings. The
+    neighbour decision needs fewer: a wrong pick costs the difference of the two residuals, and
+    one that costs more than 0.1 mV is rarer than 0.15 % from 12 readings on. 23 readings at four
+    codes are 92 cycles, under 5 ms at 50 us a cycle.
+    """
+    if not tolerance > 0 or not 0 < confidence < 1:
+        raise ValueError("the tolerance must be above zero and the confidence between 0 and 1")
+    z = statistics.NormalDist().inv_cdf((1 + confidence) / 2)
+    spread = noise * (math.sqrt(2) if compared else 1.0)
+    return max(1, math.ceil((z * spread / tolerance) ** 2))
+
+
+RECOMMENDED_READINGS = readings_needed(50e-6)
+
+
+def zero_trim(measure, readings=1):
     """Find the trim code that nulls dV at zero pressure.
 
-    measure(code) returns dV in volts with the signed trim code applied (positive codes trim DP).
-    The sensitivity is measured with a probe code on the side that opposes the offset, so the
-    procedure holds whatever the unit capacitor's corner or mismatch.
+    measure(code) returns one dV reading in volts with the signed trim code applied (positive codes
+    trim DP), and the mean of `readings` of them is taken at each code. The probe goes to the code
+    that the nominal step predicts and the code follows from the probe's own reading and the secant
+    through codes 0 and probe. The extrapolation is then a few codes whatever the unit capacitor's
+    corner or mismatch, so the neighbour test reaches the best code at the ends of the range too.
     """
+    if readings < 1:
+        raise ValueError("at least one reading a code is needed")
     seen = {}
 
     def at(code):
         if code not in seen:
-            seen[code] = measure(code)
+            values = [measure(code) for _ in range(readings)]
+            if not all(math.isfinite(value) for value in values):
+                raise ValueError("dV at trim code %+d is not a number" % code)
+            seen[code] = sum(values) / readings
         return seen[code]
 
     offset = at(0)
-    probe = -PROBE if offset > 0 else PROBE
+    probe = probe_code(offset)
     step = (at(probe) - offset) / probe
-    if step == 0:
-        raise ValueError("the probe code did not move dV")
-    code = clip(round(-offset / step))
+    if step < nominal_step() / 4:
+        raise ValueError("the probe code %+d moved dV by %.4f mV, not a working trim"
+                         % (probe, (at(probe) - offset) * 1e3))
+    code = clip(round(probe - at(probe) / step))
     residual = at(code)
 
     # the neighbour on the other side of zero
-    neighbour = clip(code - sign(residual) * sign(step))
+    neighbour = clip(code - sign(residual))
     if abs(at(neighbour)) < abs(residual):
         code, residual = neighbour, at(neighbour)
-    return {"code": code, "residual": residual, "offset": offset, "step": step,
-            "runs": len(seen)}
+    return {"code": code, "residual": residual, "offset": offset, "step": step, "probe": probe,
+            "readings": readings, "runs": len(seen)}
 
 
 def split(imbalance_pf):
@@ -85,8 +139,8 @@ def main():
                 for imbalance in IMBALANCES_PF]
         results = [job.result() for job in jobs]
     for imbalance, result in zip(IMBALANCES_PF, results):
-        print("imbalance %+g pF: offset %.3f mV, step %.4f mV, code %+d, residual %.4f mV"
-              % (imbalance, result["offset"] * 1e3, result["step"] * 1e3, result["code"],
+        print("imbalance %+g pF: offset %.3f mV, probe %+d, step %.4f mV, code %+d, residual %.4f mV"
+              % (imbalance, result["offset"] * 1e3, result["probe"], result["step"] * 1e3, result["code"],
                  result["residual"] * 1e3), file=sys.stderr)
     print("residual_max_mv = %.4f" % (residual_max(results) * 1e3))
     print("offset_before_max_mv = %.4f" % (offset_max(results) * 1e3))
