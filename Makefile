@@ -13,7 +13,7 @@ CROSSING_BENCHES := power closing sh_step buf_ac settle trim_dnl
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: demo test layout layout-png unit signoff pending sim review-runs convergence mismatch crossings records plots trim-sweep clean
+.PHONY: demo test layout layout-png unit signoff pending sim review-runs convergence mismatch crossings records plots trim-sweep modes drift trim-mismatch-ff ratio clean
 
 # the track bench at tt on the schematics, through signoff's own corner header
 demo:
@@ -105,6 +105,36 @@ trim-sweep: layout
 	-GABDIV_JOBS=4 signoff sim signoff/gabdiv.toml trim_sweep --corner ss_cold,ff_hot -j 2 \
 	  --out build/signoff/trim_sweep | tee build/signoff/trim_sweep.log
 	$(PYTHON) -m gabdiv.trim_sweep --summary build/signoff/trim_sweep
+
+# the mode changes, the energy of a measurement, the acquisition and the supply rejection
+modes: layout
+	rm -rf build/signoff/modes
+	@mkdir -p build/signoff
+	signoff sim signoff/gabdiv.toml modes acquisition --corner tt,ss_cold,ff_hot --samples 0 -j 3 \
+	  --out build/signoff/modes | tee build/signoff/modes.log
+	$(PYTHON) -m gabdiv.modes --summary build/signoff/modes tt,ss_cold,ff_hot $$(git rev-parse --short HEAD)
+
+# trimmed zero over temperature on the five fixed-seed mismatch samples at tt
+drift: layout
+	rm -rf build/signoff/drift
+	@mkdir -p build/signoff
+	signoff sim signoff/records/drift.toml drift --corner tt --samples 5 -j 3 \
+	  --out build/signoff/drift | tee build/signoff/drift.log
+	$(PYTHON) -m gabdiv.drift --summary build/signoff/drift
+
+# the zero trim at ff_hot on the five fixed-seed mismatch samples
+trim-mismatch-ff: layout
+	rm -rf build/signoff/trim_ff
+	@mkdir -p build/signoff
+	signoff sim signoff/gabdiv.toml trim --corner ff_hot --samples 5 -j 3 \
+	  --out build/signoff/trim_ff | tee build/signoff/trim_ff.log
+	$(PYTHON) -m gabdiv.trim --summary build/signoff/trim_ff doc/trim_ff_hot.md
+
+# q of the SoC's ratiometric computation from the track runs of signoff run and from the model records
+ratio:
+	$(PYTHON) -m gabdiv.ratio build/signoff/gabdiv/spec/track/tt build/signoff/gabdiv/spec/track/ss_cold \
+	  build/signoff/gabdiv/spec/track/ff_hot --out doc/ratio_track.md
+	$(PYTHON) -m gabdiv.ratio --model build/records/model --out doc/ratio_model.md
 
 # datasheet plots from the records, the track runs that signoff run leaves and the drawn cells
 plots: layout-png

@@ -102,8 +102,27 @@ def read_corner(folder):
     return result
 
 
+ACQUISITION = [
+    ("t_acq_us", "us", "a 5 pF capacitor at VSS joins OUTP through 250 ohm, time to settle within 10 uV"),
+    ("dip_mv", "mV", "the output's dip when it joins"),
+    ("psrr_1k_db", "dB", "held output's rejection of VDD ripple at 1 kHz"),
+    ("psrr_100k_db", "dB", "at 100 kHz"),
+    ("psrr_1meg_db", "dB", "at 1 MHz"),
+    ("psrr_min_db", "dB", "least from 100 Hz to 100 kHz"),
+]
+
+
+def read_acquisition(folder):
+    """The figures of an acquisition run, from its log."""
+    path = Path(folder) / "run.log"
+    if not path.is_file():
+        raise ValueError("%s is missing" % path)
+    return spice.parse_results(path.read_text(errors="replace"), [name for name, _, _ in ACQUISITION], prefix="")
+
+
 def summary(run_folder, corners, commit, record=RECORD):
     results = {corner: read_corner(Path(run_folder) / "spec" / "modes" / corner) for corner in corners}
+    acquired = {corner: read_acquisition(Path(run_folder) / "spec" / "acquisition" / corner) for corner in corners}
     lines = ["# Mode changes", "",
              "Made by `make modes` at commit %s, with every block extracted, at C_D+ 100 pF and C_D- 200 pF."
              % commit, "The running cycle that each error is taken against is the short cycle of the track bench.", "",
@@ -111,6 +130,12 @@ def summary(run_folder, corners, commit, record=RECORD):
     for name, unit, about in FIGURES:
         lines.append("| %s (%s) | %s | %s |" % (name, about, unit,
                                                  " | ".join("%.4g" % results[corner][name] for corner in corners)))
+    lines += ["", "## Acquisition and supply rejection", "",
+              "From the acquisition bench of the same run, with both sides holding 1.456 V.", "",
+              "| figure | unit | %s |" % " | ".join(corners), "|---|---|%s" % ("---|" * len(corners))]
+    for name, unit, about in ACQUISITION:
+        lines.append("| %s (%s) | %s | %s |" % (name, about, unit,
+                                                 " | ".join("%.4g" % acquired[corner][name] for corner in corners)))
     record.write_text("\n".join(lines) + "\n")
 
 

@@ -1,8 +1,11 @@
 """Production zero trim: a probe at the predicted code, its secant, one refinement step."""
 
+import csv
 import math
 import statistics
+import subprocess
 import sys
+from pathlib import Path
 from concurrent.futures import ThreadPoolExecutor
 
 from . import spice, track
@@ -16,6 +19,8 @@ UNIT = 0.25e-12
 PROBE_MIN = 32
 IMBALANCES_PF = [-12, -8, 0, 8, 12]
 ZERO_PF = 150.0
+TABLE = "trim.csv"
+COLUMNS = ["imbalance_pf", "offset_mv", "probe", "step_mv", "code", "residual_mv"]
 # one dV reading, sqrt 2 times the model's 56.8 uV rms of one output (an estimate)
 READING_NOISE = 80e-6
 
@@ -132,12 +137,64 @@ def offset_max(results):
     return max(abs(result["offset"]) for result in results)
 
 
+def write_table(path, results):
+    """trim.csv: each imbalance with its offset, probe, step, code and residual."""
+    with open(path, "w") as table:
+        table.write(",".join(COLUMNS) + "\n")
+        for imbalance, result in zip(IMBALANCES_PF, results):
+            table.write("%g,%.6f,%d,%.6f,%d,%.6f\n" % (imbalance, result["offset"] * 1e3, result["probe"],
+                                                      result["step"] * 1e3, result["code"], result["residual"] * 1e3))
+
+
+def read_table(path):
+    """The rows of a trim.csv, one for each imbalance of the bench, every value a number."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError("%s is missing" % path)
+    with open(path, newline="") as table:
+        reader = csv.DictReader(table)
+        if reader.fieldnames != COLUMNS:
+            raise ValueError("%s has columns %s, not %s" % (path, reader.fieldnames, COLUMNS))
+        try:
+            rows = [{column: float(line[column]) for column in COLUMNS} for line in reader]
+        except (TypeError, ValueError):
+            raise ValueError("%s is garbled" % path) from None
+    if [row["imbalance_pf"] for row in rows] != IMBALANCES_PF:
+        raise ValueError("%s does not hold the imbalances %s" % (path, IMBALANCES_PF))
+    return rows
+
+
+def summary(run_folder, record):
+    """The record of a trim run over its corners and samples: each part's code and residual."""
+    folders = sorted((Path(run_folder) / "spec" / "trim").iterdir())
+    if not folders:
+        raise ValueError("no runs under %s" % run_folder)
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=Path(__file__).resolve().parents[1],
+                            capture_output=True, text=True).stdout.strip() or "unknown"
+    lines = ["# Zero trim on mismatch samples", "",
+             "Made by `make trim-mismatch-ff` at commit %s, with every block extracted. The zero-trim "
+             "procedure (one reading a code) runs on each part at each imbalance." % commit, "",
+             "| part | imbalance (pF) | offset (mV) | probe | step (mV) | code | residual (mV) |",
+             "|---|---|---|---|---|---|---|"]
+    worst = (0.0, "")
+    for folder in folders:
+        for row in read_table(folder / TABLE):
+            lines.append("| %s | %+g | %.3f | %+d | %.4f | %+d | %.4f |" % (
+                folder.name, row["imbalance_pf"], row["offset_mv"], row["probe"], row["step_mv"],
+                row["code"], row["residual_mv"]))
+            if abs(row["residual_mv"]) > worst[0]:
+                worst = (abs(row["residual_mv"]), "%s at %+g pF" % (folder.name, row["imbalance_pf"]))
+    lines += ["", "The worst residual is %.4f mV, on %s; the specification allows 0.6 mV." % worst]
+    Path(record).write_text("\n".join(lines) + "\n")
+
+
 def main():
     corner = spice.Corner.from_environment()
     with ThreadPoolExecutor(max_workers=min(track.jobs(), len(IMBALANCES_PF))) as pool:
         jobs = [pool.submit(zero_trim, channel_measurement(corner, imbalance))
                 for imbalance in IMBALANCES_PF]
         results = [job.result() for job in jobs]
+    write_table(corner.folder / TABLE, results)
     for imbalance, result in zip(IMBALANCES_PF, results):
         print("imbalance %+g pF: offset %.3f mV, probe %+d, step %.4f mV, code %+d, residual %.4f mV"
               % (imbalance, result["offset"] * 1e3, result["probe"], result["step"] * 1e3, result["code"],
@@ -150,7 +207,10 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
-    except (spice.SimulationError, ValueError) as error:
+        if len(sys.argv) > 1 and sys.argv[1] == "--summary":
+            summary(sys.argv[2], sys.argv[3])
+        else:
+            main()
+    except (spice.SimulationError, ValueError, IndexError) as error:
         print("trim: %s" % error, file=sys.stderr)
         sys.exit(1)

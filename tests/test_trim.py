@@ -185,3 +185,33 @@ def test_averaged_readings_on_a_noisy_part():
 def test_split_about_zero_pressure():
     assert trim.split(12) == (156.0, 144.0)
     assert trim.split(-8) == (146.0, 154.0)
+
+
+def trim_result(offset, probe, step, code, residual):
+    return {"offset": offset, "probe": probe, "step": step, "code": code, "residual": residual}
+
+
+def test_trim_table_round_trip_and_record(tmp_path):
+    results = [trim_result(-5e-3 + k * 1e-3, 32, 0.7e-3, 7 + k, (-1) ** k * 0.1e-3 * (k + 1))
+               for k in range(len(trim.IMBALANCES_PF))]
+    folder = tmp_path / "spec" / "trim" / "ff_hot_sample_1"
+    folder.mkdir(parents=True)
+    trim.write_table(folder / trim.TABLE, results)
+    rows = trim.read_table(folder / trim.TABLE)
+    assert [row["code"] for row in rows] == [7, 8, 9, 10, 11]
+    assert rows[0]["offset_mv"] == pytest.approx(-5.0)
+    record = tmp_path / "record.md"
+    trim.summary(tmp_path, record)
+    assert "The worst residual is 0.5000 mV, on ff_hot_sample_1 at +12 pF" in record.read_text()
+
+
+def test_trim_table_missing_or_garbled(tmp_path):
+    path = tmp_path / trim.TABLE
+    with pytest.raises(ValueError):
+        trim.read_table(path)
+    path.write_text(",".join(trim.COLUMNS) + "\n-12,1.0,32,0.7,x,0.1\n")
+    with pytest.raises(ValueError):
+        trim.read_table(path)
+    path.write_text(",".join(trim.COLUMNS) + "\n-12,1.0,32,0.7,3,0.1\n")
+    with pytest.raises(ValueError):
+        trim.read_table(path)

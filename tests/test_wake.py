@@ -1,6 +1,6 @@
 import pytest
 
-from gabdiv import modes, wake
+from gabdiv import modes, spice, wake
 
 
 def test_wake_error_known_answer():
@@ -80,8 +80,19 @@ def test_summary_writes_every_corner(tmp_path):
         folder = tmp_path / "spec" / "modes" / corner
         folder.mkdir(parents=True)
         (folder / modes.TABLE).write_text(__import__("json").dumps(result))
+        acquisition = tmp_path / "spec" / "acquisition" / corner
+        acquisition.mkdir(parents=True)
+        (acquisition / "run.log").write_text("".join("%s = 1.25\n" % name for name, _, _ in modes.ACQUISITION))
     record = tmp_path / "modes.md"
     modes.summary(tmp_path, ["tt", "ff_hot"], "abc1234", record)
     text = record.read_text()
     assert "| tt | ff_hot |" in text and "abc1234" in text
     assert text.count("| 3 |") == 1
+
+
+def test_acquisition_log_with_a_figure_missing_fails(tmp_path):
+    (tmp_path / "run.log").write_text("t_acq_us = 1.2\n")
+    with pytest.raises(spice.SimulationError):
+        modes.read_acquisition(tmp_path)
+    with pytest.raises(ValueError):
+        modes.read_acquisition(tmp_path / "none")
