@@ -23,6 +23,13 @@ MIRROR_NETS = ["pg", "vdd", "ng", "vdd", "pg"]
 PULL_UP = (0.3, 40, 1)
 START = (0.3, 1, 1)
 
+# power-down devices left of both rows, x of each device's origin
+INVERTER_N = (0.3, 0.45, 1)
+INVERTER_P = (0.3, 0.4, 1)
+SWITCH = (0.3, 1, 1)
+X_INVERTER, X_SU_SWITCH, X_NG_SWITCH, X_PG_SWITCH = -7.1, -5.0, -2.4, -4.2
+BAR_OFFSET = 0.73
+
 # rppd segments, a dummy at each end
 SEGMENT_W = 0.5
 SEGMENTS = [11.7] * 6
@@ -30,7 +37,7 @@ SEGMENT_PITCH = 1.4
 DUMMY_SEGMENT = 11.7
 
 # metal3 columns between the rows and down to the pins
-X_IBN, X_IBP, X_NG, X_PG, X_SU, X_VSS_LINK, X_VSS_PIN, X_VDD_PIN = 15.0, 19.0, 22.34, 25.0, 27.0, 33.0, 10.0, 30.0
+X_IBN, X_IBP, X_NG, X_PG, X_SU, X_VSS_PIN, X_VDD_PIN = 15.0, 19.0, 22.34, 25.0, 27.0, 10.0, 30.0
 
 
 class Pen(Canvas):
@@ -73,10 +80,10 @@ class Pen(Canvas):
         return columns, gates
 
 
-def draw_nmos_row(pen, rail_y):
+def draw_nmos_row(pen, rail_y, gate_line_from):
     """The matched row, the start-up switch beside it, and their tracks; gives the x of each net's via."""
     vias = {net: [] for net in N_TRACKS}
-    gate_vias = []
+    gate_vias = [gate_line_from]
     for index, role in enumerate(ROW):
         x = index * UNIT_PITCH
         columns, gates = pen.mos("nmosHV", (UNIT_W, UNIT_L, 1), x, 0)
@@ -147,20 +154,66 @@ def draw_pmos_row(pen, y, tracks, rail_y):
             pen.via1(x_column, tracks[net])
             vias[net].append(x_column)
 
-    # pull-up: source to the rail, drain to su, gate to the vss track through a poly tab
+    # pull-up: source to the rail, drain to su, gate to the enb track through a poly tab
     x_pull_up = columns[-1] + 2.35
     (source, drain), ((gate_left, _),) = pen.mos("pmosHV", PULL_UP, x_pull_up, y)
     x_gate = gate_left + 0.5
     pen.box("gatpoly", gate_left, y, gate_left + 1.0, y_gate - 0.18)
     pen.contact(x_gate, y_gate)
-    pen.vline("metal1", x_gate, tracks["vss"], y_gate)
-    pen.via1(x_gate, tracks["vss"])
-    vias["vss"].append(x_gate)
+    pen.vline("metal1", x_gate, tracks["enb"], y_gate)
+    pen.via1(x_gate, tracks["enb"])
+    vias["enb"].append(x_gate)
     pen.vline("metal1", source, y, rail_y)
     pen.vline("metal1", drain, tracks["su"], y + PULL_UP[0])
     pen.via1(drain, tracks["su"])
     vias["su"].append(drain)
     return vias, drain + 0.15
+
+
+def draw_power_down(pen, n_vss, p_row, p_tracks, p_vdd):
+    """Inverter and the three switches left of both rows; gives the x of each net's via, EN's column and enb's contact."""
+    vias = {"ng": [], "su": [], "pg": [], "enb": []}
+
+    # inverter nmos: EN's poly tab runs under the drain to one contact, the drain rises to the enb bar
+    y_en = GATE_LINE
+    y_bar = SWITCH[0] + BAR_OFFSET
+    (source, drain), ((gate_left, gate_right),) = pen.mos("nmosHV", INVERTER_N, X_INVERTER, 0)
+    x_en = drain
+    pen.box("gatpoly", gate_left, 0, gate_right, y_en - 0.18)
+    pen.box("gatpoly", gate_left, y_en - 0.18, x_en + 0.15, -0.45)
+    pen.contact(x_en, y_en)
+    pen.stack(x_en, y_en)
+    pen.vline("metal1", source, n_vss, INVERTER_N[0])
+    pen.vline("metal1", drain, 0, y_bar)
+    pen.contact(drain, y_bar)
+
+    # su and ng switches: sources to the rail, gates on the enb bar
+    for x, net in ((X_SU_SWITCH, "su"), (X_NG_SWITCH, "ng")):
+        (source, drain), ((gate_left, gate_right),) = pen.mos("nmosHV", SWITCH, x, 0)
+        pen.box("gatpoly", gate_left, SWITCH[0], gate_right, y_bar)
+        pen.vline("metal1", source, n_vss, SWITCH[0])
+        y_via = N_TRACKS["su"] if net == "su" else GATE_LINE
+        pen.vline("metal1", drain, y_via, 0 if net == "su" else SWITCH[0])
+        pen.via1(drain, y_via)
+        vias[net].append(drain)
+    x_enb = drain
+    pen.box("gatpoly", x_en - 0.15, y_bar - 0.18, x_enb + 0.15, y_bar + 0.18)
+    pen.contact(x_enb, y_bar)
+    pen.stack(x_enb, y_bar)
+
+    # pmos inverter and pg switch: sources to the rail, gates on one poly bar whose contact takes EN
+    y_gate = p_row + GATE_LINE
+    for x, size, net in ((x_en - 0.15, INVERTER_P, "enb"), (X_PG_SWITCH, SWITCH, "pg")):
+        (source, drain), ((gate_left, gate_right),) = pen.mos("pmosHV", size, x, p_row)
+        pen.box("gatpoly", gate_left, p_row, gate_right, y_gate - 0.18)
+        pen.vline("metal1", source, p_row, p_vdd)
+        pen.vline("metal1", drain, p_tracks[net], p_row + size[0])
+        pen.via1(drain, p_tracks[net])
+        vias[net].append(drain)
+    pen.box("gatpoly", x_en - 0.15, y_gate - 0.18, gate_right, y_gate + 0.18)
+    pen.contact(x_en, y_gate)
+    pen.stack(x_en, y_gate)
+    return vias, x_en, (x_enb, y_bar)
 
 
 def draw_resistor(pen, left, rail_bottom, rail_top):
@@ -197,19 +250,25 @@ def draw_gd_bias():
     n_bottom = GATE_LINE - 1.17 - RING
     n_top = N_TRACKS["nr"] + 0.7 + RING
     n_vss = n_bottom + RING / 2
-    n_vias, n_right = draw_nmos_row(pen, n_vss)
 
     # pmos ring above it, in its own n-well, tracks below the devices
     p_bottom = n_top + 1.0 + 0.62
     p_tracks = {"pg": p_bottom + RING + 0.7}
-    for net in ("ng", "su", "vss"):
+    for net in ("ng", "su", "enb"):
         p_tracks[net] = p_tracks[list(p_tracks)[-1]] + 0.6
-    p_row = p_tracks["vss"] + 1.5
+    p_row = p_tracks["enb"] + 1.5
     p_top = p_row + MIRROR[0] / MIRROR[2] + 1.8 + RING
     p_vdd = p_top - RING / 2
-    p_vias, p_right = draw_pmos_row(pen, p_row, p_tracks, p_vdd)
 
-    left = -RING_MARGIN - RING
+    # power-down devices in both rings, left of the rows
+    pd_vias, x_en, (x_enb, y_enb) = draw_power_down(pen, n_vss, p_row, p_tracks, p_vdd)
+    n_vias, n_right = draw_nmos_row(pen, n_vss, pd_vias["ng"][0])
+    p_vias, p_right = draw_pmos_row(pen, p_row, p_tracks, p_vdd)
+    n_vias["su"] += pd_vias["su"]
+    for net in ("pg", "enb"):
+        p_vias[net] += pd_vias[net]
+
+    left = X_INVERTER - RING_MARGIN - RING
     right = max(n_right, p_right) + RING_MARGIN + RING
     pen.ring("ptap", left, n_bottom, right, n_top)
     pen.ring("ntap", left, p_bottom, right, p_top)
@@ -226,10 +285,8 @@ def draw_gd_bias():
 
     # links between the rows on metal3
     for net, x, y in (("ng", X_NG, GATE_LINE), ("pg", X_PG, N_TRACKS["pg"]), ("su", X_SU, N_TRACKS["su"]),
-                      ("vss", X_VSS_LINK, n_top - RING / 2)):
-        if net == "vss":
-            pen.stack(x, y)
-        else:
+                      ("enb", x_enb, y_enb)):
+        if net != "enb":
             pen.via2(x, y)
         if net in n_vias:
             n_vias[net].append(x)
@@ -253,6 +310,9 @@ def draw_gd_bias():
         pen.via2(x, y)
         pen.vline("metal3", x, edge.bottom, y + 0.145, 0.4)
         pen.label("metal3_label", name, x, edge.bottom + 0.2)
+    pen.vline("metal3", x_en, edge.bottom, GATE_LINE, 0.4)
+    pen.vline("metal3", x_en, GATE_LINE, p_row + GATE_LINE + 0.145, 0.2)
+    pen.label("metal3_label", "EN", x_en, edge.bottom + 0.2)
     pen.stack(X_VSS_PIN, n_vss)
     pen.box("metal3", X_VSS_PIN - 0.4, edge.bottom, X_VSS_PIN + 0.4, n_vss + 0.16)
     pen.label("metal3_label", "VSS", X_VSS_PIN, edge.bottom + 0.2)
