@@ -20,12 +20,24 @@ extracted netlist gives the same length.
 | port | direction | function |
 |---|---|---|
 | VDD, VSS | supply | 3.3 V to 3.6 V, ground |
+| EN | in | high runs the cell, low powers it down |
 | IBP | out | 5 µA sink for the D+ buffer |
 | IBN | out | 5 µA sink for the D− buffer |
 
+## Power-down
+
+A minimum inverter (xmeninvn, xmeninvp) makes `enb` from EN. With EN low, xmpdng holds `ng` at VSS
+and xmpdpg holds `pg` at VDD, so the core and both sinks carry no current. `enb` also cuts the
+start-up pull-up xmpu, and xmpdsu holds `su` at VSS so that xmstart does not pull `pg` against
+xmpdpg. The three switches are 0.3 µm by 1 µm, so that off they leak a negligible part of the branch
+current. In a 60 µs transient at tt with the schematic and both outputs held at 1.5 V, the cell
+drew 1 pA from VDD with EN low, and 0.75 µA once the pull-up was left ungated. The start-up bench
+ties EN to VDD, so EN rises with the supply there. A separate EN edge on a running supply has not
+been simulated.
+
 ## Start-up
 
-The start-up senses the core current at DC. The long pmos xmpu (0.3 µm by 40 µm, gate at VSS) pulls
+The start-up senses the core current at DC. The long pmos xmpu (0.3 µm by 40 µm, gate on `enb`) pulls
 node `su` up while the core carries no current, and xmstart then pulls the mirror gate `pg` low.
 Once the core conducts, the two xmsense units (a copy of the core current, twice xm1) hold `su` near
 VSS and xmstart is off. No capacitor is involved, so the circuit starts at any supply edge rate. The
@@ -36,13 +48,22 @@ which shows that the start-up path is needed and is the one that works.
 
 ## Layout
 
-`layout/gd_bias.py` draws the cell (73.4 µm by 22.4 µm) in three regions.
+`layout/gd_bias.py` draws the cell (80.5 µm by 22.4 µm) in three regions.
 
 | region | contents |
 |---|---|
-| lower left, ptap ring | the nmos row, its gate line below it and five Metal2 tracks above it (su, IBN, IBP, pg, nr), and xmstart at the right end of the row |
-| upper left, n-well with ntap ring | the pmos mirror and the pull-up xmpu side by side, four Metal2 tracks below them (pg, ng, su, vss) |
+| lower left, ptap ring | the nmos row, its gate line below it and five Metal2 tracks above it (su, IBN, IBP, pg, nr), xmstart at the right end of the row, and xmeninvn, xmpdsu and xmpdng at its left end |
+| upper left, n-well with ntap ring | the pmos mirror and the pull-up xmpu side by side, four Metal2 tracks below them (pg, ng, su, enb), and xmeninvp and xmpdpg at the left end |
 | right, ptap ring | the resistor, clear of the thick-oxide region |
+
+The power-down devices stand left of the matched rows, inside the same tap rings, n-well and
+thick oxide, which were widened to the left by 7.1 µm. The rows, the mirror and the resistor did
+not move. In the nmos ring the gates of xmpdsu and xmpdng share a poly bar above them that the
+inverter's drain joins, and their drains reach the `su` track and the gate line, both extended to
+the left. In the n-well the gates of xmeninvp and xmpdpg share a poly bar below them, and their
+drains reach the `enb` and `pg` tracks. EN rises on Metal3 from the bottom edge past the gate of
+xmeninvn to that bar, and `enb` rises on Metal3 from the nmos poly bar to the `enb` track, which
+runs right to the gate of xmpu.
 
 The nmos row holds thirteen single-finger units at a 3.5 µm pitch, in common centroid about xm1:
 
@@ -73,31 +94,39 @@ operating point of that chain in ngspice alone, with the kit's model, gives 36.5
 gives 37.0 kΩ at typical in the same run, so the segments were lengthened from 11.5 µm to 11.7 µm
 to keep the outputs at 5.0 µA at tt.
 
-The extracted cell holds 27 devices: fourteen nmos (eleven units, two dummies and xmstart), five
-pmos (four mirror fingers and xmpu) and eight rppd (six and two dummies). The schematic needs no
+The extracted cell holds 32 devices: seventeen nmos (eleven units, two dummies, xmstart, xmeninvn,
+xmpdsu and xmpdng), seven pmos (four mirror fingers, xmpu, xmeninvp and xmpdpg) and eight rppd
+(six and two dummies). The schematic needs no
 dummies, because LVS drops devices with every terminal on one net.
 
-The NoMetFiller marker covers the inside of the nmos ring, the mirror and the inside of the
+The NoMetFiller marker covers the inside of the nmos ring, power-down devices included, the mirror and the inside of the
 resistor ring. Density and antenna checks were not run.
 
 | pin | layer | edge |
 |---|---|---|
 | VDD | Metal3 | top, from the ntap ring |
 | VSS | Metal3 | bottom, from the ptap ring |
+| EN | Metal3 | bottom, 3.5 µm from the left edge |
 | IBN | Metal3 | bottom |
 | IBP | Metal3 | bottom |
 
 ## Results
 
-The extracted figures further down in this section were made while the cell carried the kit's
-per-layer nofill markers, which changed Magic's extracted capacitance (layout notes, Fill
-exclusion). With NoMetFiller alone, `signoff run signoff/gd_bias.toml -j 2` on 23 Dec 2026
-ended SIGNOFF PASS and gave:
+With the power-down devices drawn, `signoff run signoff/gd_bias.toml -j 2` on 23 Dec 2026 ended
+SIGNOFF PASS, with DRC, LVS, extraction, the four rows and the three segment faults. The figures
+come from the extracted netlist of the drawn cell, with EN tied to VDD.
 
 | row | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
-| startup (µs) | 0.112 | 0.121 | 0.106 | ≤ 20 |
+| startup (µs) | 0.111 | 0.123 | 0.106 | ≤ 20 |
 | sink current, bias_tt, bias_ss_cold, bias_ff_hot (µA) | 5.010 | 4.172 | 6.469 | bands of 4 % |
+| start-up, 100 µs ramp (µs) | −8.04 | −6.64 | −7.78 | |
+| v(nr) (mV) | 84.3 | 76.7 | 98.1 | |
+
+An earlier run on the cell without the power-down devices, also on 23 Dec 2026, gave 0.112,
+0.121 and 0.106 µs and the same currents. The figures further down in this section were made earlier, while
+the cell carried the kit's per-layer nofill markers, which changed Magic's extracted capacitance
+(layout notes, Fill exclusion).
 
 From `signoff sim signoff/gd_bias.toml startup` with the drawn cell alone and its two buffers
 (gd_buf schematic) as followers, the buffer inputs at the mid-reference level ramping with VDD.
@@ -116,7 +145,7 @@ extracted netlist holds the same devices and only adds capacitance. The current 
 (ss_cold) and +29 % (ff_hot), less than the −35 % to +75 % allowed for, because the core is in
 moderate inversion rather than in strong inversion.
 
-In the channel with the drawn cell (`signoff sim signoff/gabdiv.toml power --corner tt`) the
+In the channel with the drawn cell before the power-down devices (`signoff sim signoff/gabdiv.toml power --corner tt`) the
 stand-alone bias draws 15.4 µA in all with 5.01 µA at each output, and the supply power is
 0.347 mW.
 
@@ -146,7 +175,7 @@ about 2 µm short.
 `tests/faults/bias_segment_short.patch` draws the fourth segment 7.7 µm long instead of 11.7 µm.
 DRC still passes, the chain falls by about 6 % and the current rises by 8.5 % at every corner. In
 `signoff run signoff/gd_bias.toml` it was caught by all three bias rows (5.44 µA at tt, 4.53 µA at
-ss_cold, 7.02 µA at ff_hot). LVS reports it as well, because it compares the merged length of
+ss_cold, 7.02 µA at ff_hot), and gave the same figures once the power-down devices were drawn. LVS reports it as well, because it compares the merged length of
 series resistors (66.2 µm against 70.2 µm).
 
 The channel's start-up fault first tied the gate of the pull-up xmpu to VDD, so that the start-up
@@ -165,7 +194,18 @@ place of `pg`, in the schematic and in the drawn cell alike, so that DRC and LVS
 each other and the extracted netlist carries the slip. With the core off, the pull-up holds `su`
 high and xmstart then holds `ng` at VSS, so the core never starts. A scratch copy with the patch
 gave 1000 µs (the current never within its band) at tt and ss_cold in `signoff sim
-signoff/gabdiv.toml startup`. Its [[fault]] entry rebuilds the layout.
+signoff/gabdiv.toml startup`. Its [[fault]] entry rebuilds the layout. With the power-down
+devices drawn, the same command at tt on a scratch copy rebuilt by `make layout` gave 1000 µs
+with the patch and −0.245 µs without it. In that copy gd_buf was simulated from its schematic,
+because its drawn cell has no EN label yet and could not be extracted.
+
+`tests/faults/startup_pullup_ungated.patch` leaves the start-up pull-up xmpu ungated, its gate on
+VSS as before the power-down devices, in the schematic and in the drawn cell, where a Metal3 link
+takes the pull-up's gate down to the ptap ring. With EN high nothing changes. With EN low, xmpdsu
+holds `su` at VSS while xmpu still conducts, and the schematic transient of the Power-down section
+draws 0.75 µA from VDD instead of 1 pA. The patched copy passed DRC and LVS against the patched
+schematic, and the unpatched layout fails LVS against it. No configuration plants this fault yet,
+because no row measures the current in power-down.
 
 ## Design failures
 

@@ -30,7 +30,7 @@ Every pin lies on its cell's edge.
 | gd_buf | VDD, IB, INP, INN | Metal3 | top |
 | gd_buf | VSS, OUT | Metal3 | bottom |
 | gd_bias | VDD | Metal3 | top |
-| gd_bias | VSS, IBN, IBP | Metal3 | bottom |
+| gd_bias | EN, VSS, IBN, IBP | Metal3 | bottom, EN nearest the left edge |
 
 ## Fill exclusion
 
