@@ -41,8 +41,8 @@ sections 2.1 to 2.6.
 |---|---|---|
 | gd_switches | S1 to S5, CMOS transmission gates with local drivers, dummies on S1, S3 and S5 | extracted layout (C only) |
 | gd_sh | bottom-plate sample-and-hold, one 5 pF cap_cmim per side | extracted layout (C only) |
-| gd_buf | PMOS-input folded-cascode follower, 20 µA tail, 2 pF on its output, one per side | extracted layout (C only) |
-| gd_bias | beta multiplier with start-up, two 5 µA outputs | extracted layout (C only) |
+| gd_buf | PMOS-input folded-cascode follower, 20 µA tail, 2 pF on its output, one per side, output pulled to VSS in power-down | extracted layout (C only) |
+| gd_bias | beta multiplier with start-up, two 5 µA outputs, off in power-down | extracted layout (C only) |
 | gd_trim | two 6-bit halves of 0.25 pF cap_cmim units and a sign bit | extracted layout (C only) |
 
 The top cell adds the pad protection (2 kV diodes to each rail on VREFH, VREFL, CREF, DP and DN),
@@ -65,7 +65,8 @@ it keeps its phase margin when the ADC disconnects between samples and needs no 
 | SHB_P, SHB_N | in | bottom-plate switch of each S/H, high grounds the bottom plate |
 | T0 to T5 | in | trim magnitude, LSB 0.25 pF, static |
 | T6 | in | trim sign, low adds the trim to DP and high to DN, static |
-| OUTP, OUTN | out | buffered held V(D+) and V(D−), into 5 pF each |
+| OUTP, OUTN | out | buffered held V(D+) and V(D−), into 5 pF each; at VSS while EN is low |
+| EN | in | enable, VDD-level CMOS, high runs the macro and low powers it down |
 
 ## Measurement cycle
 
@@ -93,19 +94,41 @@ bench) run a short cycle with phase N at 8 µs and read each output 2 µs into i
 ## Zero trim
 
 The trim is set once in production at zero pressure. The procedure (`python3 -m gabdiv.trim`
-against the transistors, or the same function against a tester) measures ΔV at code 0 and at a
-probe code of magnitude 32 on the side that opposes the offset, takes the sensitivity per LSB as the
-measured step over 32, computes the code that nulls ΔV, applies it and measures again, then tries
-the neighbouring code on the other side of zero and keeps the better of the two. Positive codes add
-capacitance to DP, which raises ΔV. Because the sensitivity is measured, the procedure holds at
-every capacitor corner and mismatch sample.
+against the transistors, or the same function against a tester) measures ΔV at code 0, then at the
+probe code that the nominal step (0.781 mV per LSB, from the equation with the 0.25 pF unit, the
+nominal C_ref and the datasheet's node capacitance) predicts, at least 32 codes out on the side that
+opposes the offset. The secant through the two gives the step, the code follows from the probe's
+own reading, and the procedure applies it, measures again and tries the neighbouring code on the
+other side of zero, keeping the better of the two. It takes four measurements at most. Positive
+codes add capacitance to DP, which raises ΔV. Because the probe lands within a few codes of the
+answer, the curvature of the trim near the ends of its range no longer moves the computed code, and
+the procedure lands on the best code from −63 to +63 at every capacitor corner and mismatch sample
+that its tests try (1.2 pF to 1.8 pF of asymmetry at 0.9 and 1.1 of the nominal unit, and parts
+whose best code is ±62 or ±63).
 
 | trim | value |
 |---|---|
 | codes | −63 to +63, sign-magnitude on T6 and T0 to T5 |
 | LSB | 0.25 pF nominal, 246.6 fF at tt, 271.6 fF at ss_cold and 221.7 fF at ff_hot (extracted gd_trim, model bench) |
 | ΔV per LSB at zero pressure | 0.68 mV (ff_hot) to 0.86 mV (ss_cold), as measured by the procedure |
-| range | ±15.75 pF nominal, for the ±12 pF imbalance of the specification |
+| range | ±15.75 pF nominal, ±13.97 pF at cap bcs, for the ±12 pF imbalance of the specification |
+| readings a code, on a tester | 23 |
+
+**Averaging.** A ΔV reading carries about 80 µV rms of noise, √2 times the model's 56.8 µV of one
+output (an estimate, because ngspice's transient has no noise). The procedure takes the number of
+readings to average at each code as an argument. A tester must use 23. The residual that the
+procedure prints is subtracted by the SoC as its digital fine offset, so its error adds straight to
+the zero, and 23 readings hold it within 50 µV at 99.7 %, below the trimmed zero's own drift over
+temperature. The choice between two neighbouring codes needs fewer: from 12 readings on, a wrong
+choice that costs more than 0.1 mV is rarer than 0.15 %. 23 readings at four codes take 92 cycles,
+under 5 ms. The simulations use one reading, since their ΔV carries no noise.
+
+**Range.** At cap bcs the 63 codes add 13.97 pF. With the specification's ±12 pF imbalance,
+1.97 pF are left, about 9 LSB or 6 mV of ΔV offset of the adverse sign at ff_hot, where one LSB
+moves ΔV by 0.63 mV to 0.72 mV near code 60. Past an offset of about 6.5 mV at that corner and
+imbalance, even code 63 leaves more than 0.6 mV. The 30-sample mismatch record gives a ΔV offset
+spread of σ = 1.94 mV, so a part whose offset is adverse and beyond 3.3σ cannot be trimmed to the
+specification's residual at full imbalance at cap bcs.
 
 ## Operating conditions
 

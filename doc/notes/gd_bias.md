@@ -32,8 +32,8 @@ start-up pull-up xmpu, and xmpdsu holds `su` at VSS so that xmstart does not pul
 xmpdpg. The three switches are 0.3 µm by 1 µm, so that off they leak a negligible part of the branch
 current. In a 60 µs transient at tt with the schematic and both outputs held at 1.5 V, the cell
 drew 1 pA from VDD with EN low, and 0.75 µA once the pull-up was left ungated. The start-up bench
-ties EN to VDD, so EN rises with the supply there. A separate EN edge on a running supply has not
-been simulated.
+ties EN to VDD, so EN rises with the supply there. EN edges on a running supply, and EN held low
+through the supply ramp, are run in the channel by the wake and modes benches (modes notes).
 
 ## Start-up
 
@@ -204,8 +204,8 @@ VSS as before the power-down devices, in the schematic and in the drawn cell, wh
 takes the pull-up's gate down to the ptap ring. With EN high nothing changes. With EN low, xmpdsu
 holds `su` at VSS while xmpu still conducts, and the schematic transient of the Power-down section
 draws 0.75 µA from VDD instead of 1 pA. The patched copy passed DRC and LVS against the patched
-schematic, and the unpatched layout fails LVS against it. No configuration plants this fault yet,
-because no row measures the current in power-down.
+schematic, and the unpatched layout fails LVS against it. The channel configuration plants it
+against the pd_current row, whose deck it fails at every corner (see the modes notes).
 
 ## Design failures
 
