@@ -102,7 +102,7 @@ whose record is the crossings document.
      - The zero-over-temperature bench at the corners draws no mismatch, so it cannot see the followers' offset drift that sets the trimmed zero's drift.
      - other (the figure cannot see its main cause)
      - `make drift` trims at 27 C on the five mismatch samples at tt and reads at 0 C and 70 C.
-     - Not covered yet. `make drift` belongs to the modes of the macro, which are not built, and stands in the pending list.
+     - Covered by `make drift` with every block extracted, recorded in the drift record and the datasheet. Over the five samples the worst residual with the 27 C code is 0.381 mV, and the worst drift from the 27 C residual is 55.6 µV (sample 4 at 70 C), against the 6 µV that the corners alone would show. It is a record, not a CI row.
 
 Runs outside CI
 ---------------

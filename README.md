@@ -112,6 +112,10 @@ recorded in doc/:
     make mismatch      # track and trim at tt over 30 fixed-seed mismatch samples
     make crossings     # each block's shortest bench at the crossings of the supply, temperature and process ranges
     make trim-sweep    # every trim code at two imbalances off the trim bench's grid, at ss_cold and ff_hot
+    make modes         # the mode changes of the power-down, the energy of a measurement, the acquisition and supply rejection
+    make drift         # the trimmed zero over temperature on the five fixed-seed mismatch samples
+    make trim-mismatch-ff  # the zero trim at ff_hot on the five fixed-seed mismatch samples
+    make ratio         # q of the SoC's ratiometric computation from the last track runs and the model records
 
 signoff is the project's sign-off tool and must be installed. Only a run whose last line is
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item stands in signoff/pending.
