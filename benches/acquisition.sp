@@ -1,7 +1,8 @@
 * gabdiv output acquisition and supply rejection of the held outputs
 * At t = 0 the phase clocks hold both sides, so the operating point is the hold. Each hold node is
-* tied to its level through 10 Gohm, a hundred times the conductance of the gmin and shunts on it,
-* which sets its operating point and nothing above 10 Hz.
+* tied to its level through 10 Gohm, which sets its operating point and nothing above 10 Hz.
+* Leakage pulls the held level somewhat below v_held, and the level is printed. The nodeset guides
+* the operating point, which failed at ss_cold without it.
 .include cells/gabdiv.spice
 .include benches/testbench.sp
 .include benches/phases.sp
@@ -13,6 +14,7 @@
 Vheld held 0 {v_held}
 Rtie_p xdut.holdp held 1e10
 Rtie_n xdut.holdn held 1e10
+.nodeset v(xdut.holdp)={v_held} v(xdut.holdn)={v_held} v(outp)={v_held} v(outn)={v_held}
 
 * sampling capacitor of the ADC, precharged to VSS, joining OUTP at t_join
 Vjoin join 0 pwl(0 0 {t_join} 0 {t_join+1n} 1)
@@ -40,6 +42,7 @@ if t_acq_us >= (t_end - t_joined)*1e6 - 0.5
   echo "error: the output did not settle to 10 uV within the run"
   quit 1
 end
+echo "held_v = $&v_final"
 echo "t_acq_us = $&t_acq_us"
 echo "dip_mv = $&dip_mv"
 

@@ -103,6 +103,7 @@ def read_corner(folder):
 
 
 ACQUISITION = [
+    ("held_v", "V", "held level of both outputs, set by its 10 Gohm tie against the leakage"),
     ("t_acq_us", "us", "a 5 pF capacitor at VSS joins OUTP through 250 ohm, time to settle within 10 uV"),
     ("dip_mv", "mV", "the output's dip when it joins"),
     ("psrr_1k_db", "dB", "held output's rejection of VDD ripple at 1 kHz"),
@@ -131,7 +132,7 @@ def summary(run_folder, corners, commit, record=RECORD):
         lines.append("| %s (%s) | %s | %s |" % (name, about, unit,
                                                  " | ".join("%.4g" % results[corner][name] for corner in corners)))
     lines += ["", "## Acquisition and supply rejection", "",
-              "From the acquisition bench of the same run, with both sides holding 1.456 V.", "",
+              "From the acquisition bench of the same run.", "",
               "| figure | unit | %s |" % " | ".join(corners), "|---|---|%s" % ("---|" * len(corners))]
     for name, unit, about in ACQUISITION:
         lines.append("| %s (%s) | %s | %s |" % (name, about, unit,
