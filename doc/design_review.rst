@@ -6,9 +6,10 @@ arithmetic on the kit's model cards. No simulation was part of the review. The p
 each row states. A second reading of the plan and the specification, again without simulation,
 added SR1 and SR2. The last column names the test or run that covers each finding and what it
 gave. Unless a run says otherwise, its figures come from the whole `signoff run` of every
-configuration at tt, ss_cold and ff_hot of 23 Dec 2026 (the run of the README's results table),
+configuration at tt, ss_cold and ff_hot in the clean-clone CI run of commit 1db19d0 (23 Dec 2026),
 with every block simulated from its extracted layout, and from `make crossings` of the same day,
-whose record is the crossings document.
+whose record is the crossings document. The power-down devices came later; the README's results
+table gives the figures of the CI run with them.
 
 .. list-table::
    :header-rows: 1
@@ -92,7 +93,7 @@ whose record is the crossings document.
      - A one-point gain calibration does not remove the common capacitance from the ratio (r− − r+)/(r− + r+), which leaves about 0.31 % of full scale over u = ±0.4.
      - other (the SoC's computation)
      - The SoC computes q = (r− − r+)/(r− + r+ − 2 r_a) with r_a = C_a/C_R from the node capacitance and the nominal C_ref.
-     - Not covered yet. The ratiometric evaluation (gabdiv/ratio.py with its tests and its records) belongs to the modes of the macro, which are not built, and stands in the pending list.
+     - Covered. gabdiv/ratio.py computes q, and its tests check known answers: a parallel-plate pair gives −u to 1e-9, a factor of 2 in r_a and a swapped sign both fail that answer, and C_ref 5 % off leaves 0.0163 % of full scale after a zero and gain calibration (10 % breaks the bound). From the nine track points of the CI run, q meets (C_D− − C_D+)/(C_D− + C_D+) within 0.016 % of full scale with each corner's node capacitance (the ratio record of the track runs). Over the model records, C_ref from −5 % to +5 % moves q by up to 0.52 % of full scale, nearly all gain, and the calibrated parallel-plate pair keeps 0.015 % to 0.017 % (the ratio record of the model).
    * - DR14
      - CI did not fit its budget once every block is extracted and the model runs more, and a 2-core machine would pass the 120-minute limit.
      - budget wrong

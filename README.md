@@ -31,7 +31,7 @@ and Vrba, in Robotics, Automation and Control, I-Tech, 2008), sections 2.1 to 2.
 ## Results
 
 The figures below come from the whole `signoff run` of every configuration in the clean-clone
-`.ci/run` of commit 1db19d0 (23 December 2026), which ended SIGNOFF PASS on all six configurations:
+`.ci/run` of commit dcc49a8 (23 December 2026), which ended SIGNOFF PASS on all six configurations:
 gabdiv.toml, gd_switches.toml, gd_trim.toml, gd_sh.toml, gd_buf.toml and gd_bias.toml. Every block
 of the channel was simulated from its extracted layout (capacitance only), and the pad and
 between-block wiring from the top cell's estimates. Mismatch rows draw five fixed-seed samples at
@@ -40,57 +40,70 @@ tt, and the noise row runs each corner at 70 C.
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
 | power_typ | ≤ 0.8 mW | 0.348 |  |  | met |
-| function_typ | ≤ 10 mV | 0.227 |  |  | met |
-| function | ≤ 20 mV | 0.227 | 0.207 | 0.293 | met |
-| tracking | ±1.5 mV | 0.0945 | 0.108 | 0.0635 | met |
-| tracking_stretch | ±0.5 mV | 0.0945 | 0.108 | 0.0635 | met (stretch) |
-| tracking_mc | ±1.5 mV | 0.0832 to 0.11 | | | met |
-| zero_trim | ≤ 0.6 mV | 0.31 | 0.335 | 0.0188 | met |
-| zero_trim_mc | ≤ 0.6 mV | 0.255 to 0.35 | | | met |
-| droop | ≤ 100 µV | 0.0896 | 0.013 | 1.53 | met |
-| droop_stretch | ≤ 30 µV | 0.0896 | 0.013 | 1.53 | met (stretch) |
+| function_typ | ≤ 10 mV | 0.226 |  |  | met |
+| function | ≤ 20 mV | 0.226 | 0.206 | 0.292 | met |
+| tracking | ±1.5 mV | 0.0936 | 0.106 | 0.0621 | met |
+| tracking_stretch | ±0.5 mV | 0.0936 | 0.106 | 0.0621 | met (stretch) |
+| tracking_mc | ±1.5 mV | 0.0701 to 0.12 | | | met |
+| zero_trim | ≤ 0.6 mV | 0.31 | 0.332 | 0.0217 | met |
+| zero_trim_mc | ≤ 0.6 mV | 0.275 to 0.354 | | | met |
+| droop | ≤ 100 µV | 0.103 | 0.0175 | 1.53 | met |
+| droop_stretch | ≤ 30 µV | 0.103 | 0.0175 | 1.53 | met (stretch) |
 | settle | ≤ 50 µV | 5.68 | 5.74 | 6.91 | met |
 | buffer_pm | ≥ 60 deg | 83.3 | 83.6 | 82.8 | met |
 | noise at 70 C, estimate | ≤ 80 µV rms | 54.6 | 53.6 | 55.9 | met |
-| startup | ≤ 20 µs | -0.245 | 0.104 | -0.257 | met |
-| model_agree | ≤ 0.3 mV | 0.00977 |  |  | met |
-| model_trim_agree (project row) | ≤ 0.05 mV | 0.00262 |  |  | met |
+| startup | ≤ 20 µs | -0.245 | 0.105 | -0.255 | met |
+| model_agree | ≤ 0.3 mV | 0.0101 |  |  | met |
+| model_trim_agree (project row) | ≤ 0.05 mV | 0.00137 |  |  | met |
 | model_ktc (project row) | ≤ 33 µV | 28.7 |  |  | met |
 | trim_step (project row, extracted gd_trim) | ≤ 0.18 LSB | 0.0717 | 0.0649 | 0.0798 | met |
+| pd_current (project row) | ≤ 100 nA | 0.0705 | 0.0471 | 1.73 | met |
+| wake_error (project row) | ≤ 50 µV | 0.107 | 0.006 | 2.69 | met |
 | gd_switches: closing (worse of S2 and S4) | ≤ 0.15 mV | 0.0458 | 0.041 | 0.0233 | met |
 | gd_trim: trim_step | ≤ 0.18 LSB | 0.0717 | 0.0649 | 0.0798 | met |
-| gd_sh: droop | ≤ 100 µV | 0.0376 | 0.0169 | 1.5 | met |
+| gd_sh: droop | ≤ 100 µV | 0.0276 | 0.00456 | 1.5 | met |
 | gd_sh: step_spread (project row) | ≤ 0.3 mV | 0.0339 | 0.00997 | 0.0525 | met |
 | gd_buf: buffer_pm | ≥ 60 deg | 83.3 | 83.6 | 82.8 | met |
 | gd_buf: buffer_pm_unloaded (project row) | ≥ 60 deg | 70.4 | 72.1 | 68.3 | met |
-| gd_bias: startup | ≤ 20 µs | 0.112 | 0.121 | 0.106 | met |
+| gd_bias: startup | ≤ 20 µs | 0.111 | 0.123 | 0.106 | met |
 | gd_bias: bias_tt, bias_ss_cold, bias_ff_hot (project rows, µA) | bands of 4 % | 5.01 | 4.17 | 6.47 | met |
 
 The planted faults were caught in the same run: the start-up switch's drain on the gate line
 (startup row), a hold capacitor at a quarter of its area (model_ktc, a figure of the model bench),
-a bottom-plate via left out of one trim unit (LVS of gd_trim) and one rppd segment of gd_bias
-drawn short (its three bias-current rows).
+a bottom-plate via left out of one trim unit (LVS of gd_trim), one rppd segment of gd_bias
+drawn short (its three bias-current rows) and the start-up pull-up left ungated (pd_current, 747 nA
+to 844 nA).
 
-signoff/pending holds no row of a configuration. It lists the parts of the macro that are not
-built yet (the power-down mode, `make drift`, the ratiometric evaluation and the output
-acquisition bench) and the front-end fill exclusion, which signoff's extraction cannot serve.
+signoff/pending holds no row of a configuration. It lists only the front-end fill exclusion,
+which signoff's extraction cannot serve.
 
-The datasheet in doc/ holds the functions, pins, measurement cycle, trim procedure, operating
-conditions, every figure with its source, the model's agreement and records, the plots and the
+EN low powers the macro down. The power-down rows come from the power_down deck and the wake
+bench; the mode changes, the energy of a measurement (5.1 µW on average at 250 measurements a
+second at tt), the acquisition time and the supply rejection come from `make modes`, the trimmed
+zero over temperature from `make drift`, the zero trim at ff_hot on mismatch samples from
+`make trim-mismatch-ff`, and the ratiometric evaluation of the SoC from `make ratio`. Their records
+are in doc/ and their figures in the datasheet.
+
+The datasheet in doc/ holds the functions, pins, measurement cycle, trim procedure with its
+averaging and range, trimmed zero over temperature, power-down, ratiometric evaluation,
+acquisition and supply rejection, operating conditions, every figure with its source, the model's agreement and records, the plots and the
 layout. The model records, the crossings of the ranges, the mismatch sweep, the convergence check
 and the trim sweep run outside CI, and their records are in doc/ (the model records, the crossings
 record, the trim sweep record, and the mismatch and channel notes).
 
 ## Run time
 
-A clean clone's `.ci/run` of commit 1db19d0 with an empty HOME, on this 8-core machine with nothing
-else running (23 December 2026), took 26 min 49 s of wall time and 164 CPU-minutes (user 162 min
-59 s plus sys 1 min 13 s, as `time` printed them), against the plan's budget of 240 CPU-minutes
-and about 30 minutes. The channel's short cycles of track, trim and model take most of it. One
-short cycle of the fully extracted channel (289 MOS devices, the 150/150 pF point at tt) took
-37.4 s alone on one core. On a machine with 2 cores, where a cycle costs its lone time rather than
-the shared one, the plan's ratio puts the same CI at about 115 CPU-minutes and an hour of wall
-time, an estimate that was not run.
+A clean clone's `.ci/run` of commit dcc49a8 with an empty HOME, on this 8-core machine with nothing
+else running (23 December 2026), took 27 min 38 s of wall time and 170.5 CPU-minutes (user 169 min
+8 s plus sys 1 min 21 s, as `time` printed them), against the plan's budget of 240 CPU-minutes and
+about 30 minutes. The power-down rows added about 6.5 CPU-minutes and 50 s of wall time to the
+previous CI (164 CPU-minutes, 26 min 49 s): the wake bench runs two cycles a corner and the power-down
+deck one cheap transient, and the planted ungated pull-up reruns only that deck. The channel's short
+cycles of track, trim and model still take most of it. One short cycle of the fully extracted
+channel (302 MOS devices, the 150/150 pF point at tt) took 29.8 s alone on one core, from the deck of
+that CI run. On a machine with 2 cores, where a cycle costs its lone time rather than the shared
+one, the plan's ratio puts the same CI at about 120 CPU-minutes and an hour of wall time, an
+estimate that was not run.
 
 ## Commands
 

@@ -130,6 +130,114 @@ imbalance, even code 63 leaves more than 0.6 mV. The 30-sample mismatch record g
 spread of σ = 1.94 mV, so a part whose offset is adverse and beyond 3.3σ cannot be trimmed to the
 specification's residual at full imbalance at cap bcs.
 
+## Trimmed zero over temperature
+
+The trim is set once at 27 °C and the patch is then worn warm. At a corner the P and N paths are
+alike and almost every temperature term cancels, so the trimmed zero moves with mismatch, chiefly
+through the two buffers' offsets. `make drift` trims each of the five fixed-seed mismatch samples at
+tt at 27 °C with the procedure above, keeps the code, and reads ΔV at zero pressure at 0 °C and
+70 °C at −12, 0 and +12 pF of imbalance, with every block extracted (the drift record, which names
+its commit).
+
+| figure | limit | worst of five samples |
+|---|---|---|
+| residual zero with the 27 °C code, 0 °C to 70 °C | ≤ 0.6 mV | 0.381 mV (sample 1, 0 pF, 0 °C) |
+| drift from the 27 °C residual, 0 °C | | −37.7 µV (sample 4, −12 pF) |
+| drift from the 27 °C residual, 70 °C | | +55.6 µV (sample 4, −12 pF) |
+
+The procedure prints the residual that its code leaves, and the SoC stores it and subtracts it from
+every ΔV as a digital fine offset. What remains of the zero is then the drift alone, at most
+55.6 µV over the five samples, plus the error of the stored residual (within 50 µV at 99.7 % with
+23 readings a code). The drift of a sample is nearly the same at every imbalance, so it belongs to
+the sample's followers and not to the trim.
+
+## Power-down
+
+EN low turns the macro off between measurements. gd_bias then holds its gates at the rails and
+cuts its start-up pull-up, each buffer's bias node goes to VDD, and each output is pulled to VSS
+through a small nmos, so that the ADC input is defined. The phase pins must be low while EN is low,
+and the trim pins keep their code. EN rising restarts the bias from its own edge, whether the
+supply has just ramped or has been up all along, and a cycle may start 10 µs after EN rises.
+
+| figure | limit | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|---|
+| VDD current with EN low (pd_current) | ≤ 100 nA | 0.070 nA | 0.047 nA | 1.73 nA | CI, power_down deck |
+| \|ΔV of a cycle 10 µs after EN rises − ΔV of a running cycle\| (wake_error), 100/200 pF | ≤ 50 µV | 0.11 µV | 0.006 µV | 2.7 µV | CI, wake bench |
+| first cycle after EN fell during a hold, against a running cycle | | 1.9 µV | 0.8 µV | 0.2 µV | make modes |
+| worst of three cycles with EN toggled every 32 µs | | 2.4 µV | 1.5 µV | 1.4 µV | make modes |
+| highest output at the end of a 6.5 µs power-down | | 0.024 mV | 0.023 mV | 0.031 mV | make modes |
+| cycle after EN rose 3 µs after a 1 µs supply ramp with EN low | | 2.3 µV | 0.1 µV | 0.3 µV | make modes |
+| VDD energy of the 10 µs wake-up | | 3.47 nJ | 2.90 nJ | 4.89 nJ | make modes |
+| VDD energy of one whole 50 µs cycle after it | | 16.7 nJ | 13.9 nJ | 24.0 nJ | make modes |
+| average VDD power at 250 measurements a second | | 5.06 µW | 4.21 µW | 7.25 µW | make modes |
+
+Every figure comes from the channel with every block extracted. The CI rows come from the clean-clone
+run named under Characteristics and the others from `make modes` (the mode-change record, which
+names its commit). EN toggled every 32 µs is the fastest rate that the 10 µs wake-up allows with
+the short cycle of the benches: 10 µs awake before a 16 µs cycle, and 6.5 µs asleep. The average
+power takes a 10 µs wake-up and one whole cycle for each measurement and the macro asleep for the
+rest, with the current asleep of the energy run, which includes that run's 1 TΩ node shunts (about
+2 nA) and so bounds the power-down current from above. The wake-up is not what limits a measurement:
+with 0.3 µs from EN to the cycle, ΔV moved by under 2 µV on the schematic at tt, because the
+buffers settle for 5 µs before the first hold in any case.
+
+## Ratiometric evaluation
+
+The SoC can remove C_ref from its result. From each held voltage it forms
+
+    r = (Vrefh − V) / (V − Vrefl) = C_X / C_R
+
+and then
+
+    q = (r− − r+) / (r− + r+ − 2·r_a),   r_a = C_a / C_R
+
+where r+ belongs to OUTP and r− to OUTN, C_a = C_DP + C_node is the capacitance common to both
+sides (2 pF of sensor coupling and the 5.91 pF DP or DN pin of the Characteristics, 7.91 pF) and
+C_R is the nominal C_ref with the CREF pin, 126.31 pF. q is exactly (C_D− − C_D+)/(C_D− + C_D+), so
+for a differential parallel-plate pair C± = C0/(1 ∓ u) it is −u, and C_ref enters only through the
+small term r_a. The ADC must therefore read VREFH and VREFL as well as the outputs, or be
+ratiometric to them. `gabdiv/ratio.py` is the reference computation for the SoC, with tests of
+known answers.
+
+| figure | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|
+| worst q error over the nine track points, % of full scale (\|q\| = 0.4) | 0.012 | 0.016 | 0.005 | track runs of the CI run |
+| same, with the datasheet's C_a and C_R in place of the run's node capacitance, before a gain calibration | 0.014 | 0.65 | 0.64 | track runs of the CI run |
+| q moves with C_ref 5 % low / 5 % high, % of full scale | 0.488 / 0.492 | 0.519 / 0.523 | 0.457 / 0.461 | model records |
+| ΔV moves with C_ref 5 % low / 5 % high | 3.28 / 3.52 mV | 3.22 / 3.45 mV | 3.35 / 3.58 mV | model records |
+| parallel-plate pair, u = ±0.4, C_ref ±5 %, after zero and gain calibration | 0.016 % | 0.017 % | 0.015 % | model records |
+
+The track rows are the ratio record of the track runs, made by `python3 -m gabdiv.ratio` from the
+track folders of the clean-clone CI run named under Characteristics (`make ratio` makes it from
+the last local run). With the datasheet's C_a at ss_cold and ff_hot the error is proportional to
+q, a gain error of about 1 % of reading that the patch's gain calibration removes. The model rows
+evaluate the channel model over C_D+ and C_D− from 50 pF to 250 pF with the
+parameters of `make records` (the model records name their commit, which is older than the
+power-down devices; the model's block runs do not include them). A 5 % error in C_ref moves q by
+about 0.5 % of full scale, almost all of it a gain that the patch's calibration removes, where ΔV
+alone moves by about 3.4 mV. With the datasheet's C_a at every corner, the calibrated pair keeps
+up to 0.037 % at ss_cold and ff_hot, because the pin capacitance moves by about ±0.5 pF over the
+corners.
+
+## Output acquisition and supply rejection
+
+A SAR ADC joins its sampling capacitor to the output. In the acquisition bench, a 5 pF capacitor
+precharged to VSS joins a held OUTP through 250 Ω, and the time for OUTP to settle within 10 µV is
+measured. The same bench gives the held outputs' rejection of VDD ripple by AC analysis with both
+sides holding.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| held level | 1.340 V | 1.340 V | 1.342 V |
+| settling within 10 µV after the join | 1.11 µs | 1.29 µs | 0.91 µs |
+| dip at the join | 547 mV | 539 mV | 556 mV |
+| VDD rejection, 1 kHz | 59.3 dB | 60.1 dB | 58.3 dB |
+| VDD rejection, least from 100 Hz to 100 kHz | 59.3 dB | 60.1 dB | 58.2 dB |
+| VDD rejection, 1 MHz | 56.3 dB | 56.6 dB | 56.0 dB |
+
+The figures come from `make modes` with every block extracted (the mode-change record). The ADC
+should sample for at least the settling time of its corner after it joins, or join for longer.
+
 ## Operating conditions
 
 | parameter | min | typ | max | unit |
@@ -152,7 +260,7 @@ The 3.3 V floor keeps the buffer's input pair saturated at the top of the range 
 ## Characteristics
 
 The figures come from the whole `signoff run` of every configuration in the clean-clone `.ci/run`
-of commit 1db19d0 (23 December 2026), which ended SIGNOFF PASS on all six configurations. The corners are
+of commit dcc49a8 (23 December 2026), which ended SIGNOFF PASS on all six configurations. The corners are
 tt (3.3 V, 27 °C), ss_cold (MOS ss, 3.3 V, 0 °C, resistors, capacitors and bipolars wcs) and ff_hot
 (MOS ff, 3.6 V, 70 °C, bcs). Every block of the channel is simulated from its extracted layout
 (capacitance only), with the pad and between-block wiring from the top cell's estimates. The
@@ -162,26 +270,28 @@ and gd_bias come from each drawn cell's own configuration, with its neighbours a
 | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | supply power | ≤ 0.8 mW | 0.348 mW |  |  |
-| worst \|held output − equation\| | ≤ 10 mV at tt, ≤ 20 mV | 0.227 mV | 0.207 mV | 0.293 mV |
-| tracking error of ΔV, 50 pF to 250 pF | ±1.5 mV | 0.0945 mV | 0.108 mV | 0.0635 mV |
-| tracking error, five mismatch samples | ±1.5 mV | 0.083 mV to 0.110 mV |  |  |
-| residual zero after trim, −12 pF to +12 pF | ≤ 0.6 mV | 0.311 mV | 0.335 mV | 0.019 mV |
-| residual zero, five mismatch samples | ≤ 0.6 mV | 0.255 mV to 0.350 mV |  |  |
-| hold droop over 20 µs | ≤ 100 µV | 0.090 µV | 0.013 µV | 1.53 µV |
+| worst \|held output − equation\| | ≤ 10 mV at tt, ≤ 20 mV | 0.226 mV | 0.206 mV | 0.292 mV |
+| tracking error of ΔV, 50 pF to 250 pF | ±1.5 mV | 0.0936 mV | 0.106 mV | 0.0621 mV |
+| tracking error, five mismatch samples | ±1.5 mV | 0.070 mV to 0.120 mV |  |  |
+| residual zero after trim, −12 pF to +12 pF | ≤ 0.6 mV | 0.310 mV | 0.332 mV | 0.022 mV |
+| residual zero, five mismatch samples | ≤ 0.6 mV | 0.275 mV to 0.354 mV |  |  |
+| hold droop over 20 µs | ≤ 100 µV | 0.103 µV | 0.017 µV | 1.53 µV |
 | division settling 1 µs after S2 (S4) closes, 250 pF | ≤ 50 µV | 5.68 µV | 5.74 µV | 6.91 µV |
 | buffer phase margin into 5 pF | ≥ 60° | 83.3° | 83.6° | 82.8° |
 | buffer phase margin, worst of 5 pF, 2 pF, 1 pF and no ADC (gd_buf) | ≥ 60° | 70.4° | 72.1° | 68.3° |
 | output noise at 70 °C, estimate | ≤ 80 µV rms | 54.6 µV | 53.6 µV | 55.9 µV |
-| bias start-up after VDD reaches 90 % | ≤ 20 µs | −0.25 µs | 0.10 µs | −0.26 µs |
+| bias start-up after VDD reaches 90 % | ≤ 20 µs | −0.24 µs | 0.10 µs | −0.25 µs |
 | bias start-up of gd_bias alone with its buffer loads | ≤ 20 µs | 0.11 µs | 0.12 µs | 0.11 µs |
 | bias sink current of gd_bias | bands of 4 % | 5.01 µA | 4.17 µA | 6.47 µA |
-| model ΔV against transistors, five points | ≤ 0.3 mV | 0.0098 mV |  |  |
-| model ΔV against transistors, two trimmed points | ≤ 0.05 mV | 0.0026 mV |  |  |
+| model ΔV against transistors, five points | ≤ 0.3 mV | 0.0101 mV |  |  |
+| model ΔV against transistors, two trimmed points | ≤ 0.05 mV | 0.0014 mV |  |  |
 | model kT/C_H | ≤ 33 µV | 28.7 µV |  |  |
 | closing charge of S2 or S4 as tracking error (gd_switches) | ≤ 0.15 mV | 0.046 mV | 0.041 mV | 0.023 mV |
 | worst trim step error (gd_trim) | ≤ 0.18 LSB | 0.072 LSB | 0.065 LSB | 0.080 LSB |
-| hold droop of gd_sh alone | ≤ 100 µV | 0.038 µV | 0.017 µV | 1.50 µV |
+| hold droop of gd_sh alone | ≤ 100 µV | 0.028 µV | 0.005 µV | 1.50 µV |
 | held-step spread, 1.15 V to 1.93 V (gd_sh) | ≤ 0.3 mV | 0.034 mV | 0.010 mV | 0.052 mV |
+| VDD current with EN low (pd_current, project row) | ≤ 100 nA | 0.070 nA | 0.047 nA | 1.73 nA |
+| wake_error (project row), 100/200 pF | ≤ 50 µV | 0.11 µV | 0.006 µV | 2.7 µV |
 
 The stretch goals of the specification are met too: tracking within ±0.5 mV and droop under
 30 µV, at every corner. Noise is an estimate, because ngspice has no periodic noise analysis: kT/C
@@ -194,8 +304,9 @@ track switch's PMOS.
 The planted faults of the project are each caught in the same run: the start-up switch's drain on
 the gate line fails the start-up row, a hold capacitor drawn at a quarter of its area fails the
 model_ktc row of the model bench (the model's kT/C_H term), a bottom-plate via left out of two trim
-units fails the LVS of gd_trim, and an rppd segment of gd_bias drawn short fails its three
-bias-current rows.
+units fails the LVS of gd_trim, an rppd segment of gd_bias drawn short fails its three
+bias-current rows, and the start-up pull-up left ungated fails pd_current at every corner (747 nA to
+844 nA).
 
 Other figures of the same run at tt: the node capacitance is 1.31 pF on CREF (the snubber's 1 pF
 included) and 5.91 pF on DP and DN. From `make crossings` of 23 Dec 2026 at tt, the bias draws
@@ -271,10 +382,10 @@ cover the matched and high-impedance parts of each cell. The pin tables are in t
 | gd_switches | 3542 µm² | 36 | |
 | gd_trim | 0.106 mm² | 112 | 126 cap_cmim units |
 | gd_sh (two) | 4442 µm² | 7 | one 5 pF cap_cmim |
-| gd_buf (two) | 9347 µm² | 18, and six end dummies in the layout | one 2 pF cap_cmim |
-| gd_bias | 1646 µm² | 15 | six rppd segments, and two dummy segments in the layout |
+| gd_buf (two) | 9340 µm² | 22, and six end dummies in the layout | one 2 pF cap_cmim |
+| gd_bias | 1806 µm² | 20 | six rppd segments, and two dummy segments in the layout |
 
-The extracted channel holds 289 MOS devices, because Magic extracts every finger as its own device.
+The extracted channel holds 302 MOS devices, because Magic extracts every finger as its own device.
 
 ![gd_switches](layout_gd_switches.png)
 

@@ -102,3 +102,12 @@ paths, and with it the worst single-output error abs_err_max_mv reaches 3.4 mV. 
 sensor point, so the tracking error, which is taken against the zero point, stays within 0.21 mV,
 and the trim removes it, leaving at most 0.38 mV. The step per LSB that the procedure measures hardly moves (sigma
 0.14 µV).
+
+## Zero trim at ff_hot
+
+`make trim-mismatch-ff` runs the trim bench at ff_hot on its five fixed-seed mismatch samples and on
+the corner itself, with every block extracted and the procedure that places its probe at the code
+the nominal step predicts. Every part lands within 0.355 mV (ff_hot sample 2 at −8 pF, where every
+imbalance of that sample leaves 0.27 mV to 0.35 mV, as close as its best code comes), and no run
+failed. The ΔV offsets of the samples at zero imbalance lie from −1.3 mV to +1.9 mV. The whole
+table is in the ff_hot trim record. Thirty samples at ff_hot, about 600 short cycles, were not run.

@@ -29,8 +29,16 @@ start high gain a point at 5 ns at the same level.
 | modes | no, `make modes` | EN toggled every 32 µs, falling 15.5 µs into a cycle while both sides hold; EN low through a 1 µs supply ramp and high 3 µs later; a whole 50 µs cycle after a wake-up | the error of each woken cycle, the outputs at the end of each power-down, the energy of a measurement and the average power at 250 measurements a second |
 | acquisition | no, `make modes` | a 5 pF capacitor at VSS joins a held OUTP through 250 Ω; the held outputs' rejection of VDD ripple by AC analysis | the time to settle within 10 µV, the dip, the rejection at 1 kHz to 1 MHz |
 
-The CI cost of the two rows is three short cycles' worth a corner: the steady cycle (15.3 µs), the
-woken one (27 µs with its power-down and wake-up) and the power-down deck (20 µs with no edges).
+The CI cost of the two rows is under three short cycles a corner: the steady cycle (15.3 µs), the
+woken one (27 µs with its power-down and wake-up) and the power-down deck (20 µs with no edges,
+which costs little). The planted ungated pull-up reruns only the power-down deck.
+
+## Results
+
+In the clean-clone CI run of commit dcc49a8, with every block extracted, pd_current was 0.070,
+0.047 and 1.73 nA at tt, ss_cold and ff_hot, and wake_error 0.11, 0.006 and 2.7 µV. The ungated
+pull-up gave 747 nA to 844 nA. The mode changes, the energy and the acquisition are in the
+mode-change record and the datasheet.
 
 ## Checks of the figures
 
