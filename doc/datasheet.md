@@ -328,7 +328,7 @@ Residual zero after the trim procedure against imbalance, from the model records
 
 ![residual zero after trim](plot_zero_trim.png)
 
-`make plots` draws them from the track runs of the signoff run above and from the records.
+`make plots` draws them from the track runs of a signoff run and from the records. These were drawn from the clean-clone CI run of commit 1db19d0, before the power-down devices, whose worst tracking errors differ from those above by under 2 µV at each corner.
 
 ## Model
 
