@@ -112,7 +112,7 @@ modes: layout
 	@mkdir -p build/signoff
 	signoff sim signoff/gabdiv.toml modes acquisition --corner tt,ss_cold,ff_hot --samples 0 -j 3 \
 	  --out build/signoff/modes | tee build/signoff/modes.log
-	$(PYTHON) -m gabdiv.modes --summary build/signoff/modes tt,ss_cold,ff_hot $$(git rev-parse --short HEAD)
+	$(PYTHON) -m gabdiv.modes --summary build/signoff/modes tt,ss_cold,ff_hot
 
 # trimmed zero over temperature on the five fixed-seed mismatch samples at tt
 drift: layout

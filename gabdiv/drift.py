@@ -7,12 +7,11 @@ drift.csv. With --summary RUN_FOLDER it writes the record of a run over its samp
 
 import csv
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import spice, track, trim
+from . import records, spice, track, trim
 
 ROOT = Path(__file__).resolve().parents[1]
 RECORD = ROOT / "doc" / "drift.md"
@@ -92,8 +91,7 @@ def summary(run_folder, record=RECORD):
     folders = sorted((Path(run_folder) / "spec" / "drift").iterdir())
     if not folders:
         raise ValueError("no runs under %s" % run_folder)
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                            text=True).stdout.strip() or "unknown"
+    commit = records.commit_label()
     lines = ["# Trimmed zero over temperature", "",
              "Made by `make drift` at commit %s, with every block extracted. Each part is trimmed at "
              "27 C with the zero-trim procedure (one reading a code), and its dV at zero pressure is "

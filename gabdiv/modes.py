@@ -10,7 +10,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import spice, track, wake
+from . import records, spice, track, wake
 
 ROOT = Path(__file__).resolve().parents[1]
 RECORD = ROOT / "doc" / "modes.md"
@@ -121,7 +121,8 @@ def read_acquisition(folder):
     return spice.parse_results(path.read_text(errors="replace"), [name for name, _, _ in ACQUISITION], prefix="")
 
 
-def summary(run_folder, corners, commit, record=RECORD):
+def summary(run_folder, corners, commit=None, record=RECORD):
+    commit = commit or records.commit_label()
     results = {corner: read_corner(Path(run_folder) / "spec" / "modes" / corner) for corner in corners}
     acquired = {corner: read_acquisition(Path(run_folder) / "spec" / "acquisition" / corner) for corner in corners}
     lines = ["# Mode changes", "",
@@ -143,7 +144,7 @@ def summary(run_folder, corners, commit, record=RECORD):
 if __name__ == "__main__":
     try:
         if len(sys.argv) > 1 and sys.argv[1] == "--summary":
-            summary(sys.argv[2], sys.argv[3].split(","), sys.argv[4])
+            summary(sys.argv[2], sys.argv[3].split(","))
         else:
             main()
     except (spice.SimulationError, ValueError, IndexError) as error:

@@ -196,7 +196,8 @@ def model_rows(parameters, node, percents=CREF_PERCENTS, values_pf=records.GRID_
 
 
 def track_table(runs):
-    lines = ["q from the transistor outputs of the track bench against (C_D- - C_D+) / (C_D- + C_D+), in %% of "
+    lines = ["Made by `python3 -m gabdiv.ratio` (`make ratio`) from the track runs named below.", "",
+             "q from the transistor outputs of the track bench against (C_D- - C_D+) / (C_D- + C_D+), in %% of "
              "full scale (|q| = %g). r_a takes the run's node capacitance, or the datasheet's (C_a = %.2f pF and "
              "C_R = %.2f pF)." % (FULL_SCALE, C_A_NOMINAL * 1e12, C_R_NOMINAL * 1e12), "",
              "| run | folder | extracted cells |", "|---|---|---|"]
@@ -219,7 +220,8 @@ def track_table(runs):
 
 
 def model_table(run_folder, corners):
-    lines = ["q of the channel model over C_D+ and C_D- from 50 pF to 250 pF in 10 pF steps, with C_ref off "
+    lines = ["Made by `python3 -m gabdiv.ratio --model` (`make ratio`) from the model runs named below.", "",
+             "q of the channel model over C_D+ and C_D- from 50 pF to 250 pF in 10 pF steps, with C_ref off "
              "its nominal %g pF, against (C_D- - C_D+) / (C_D- + C_D+), in %% of full scale (|q| = %g). "
              "r_a takes the node capacitance of the model parameters and the nominal C_ref. The parallel-plate "
              "columns give the worst error of C+- = 150 pF / (1 -+ u) over u from -0.4 to +0.4 after the zero "

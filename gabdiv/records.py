@@ -239,6 +239,12 @@ def source_state():
     return commit, bool(changes)
 
 
+def commit_label():
+    """The short commit that a record names, marked when the tracked files differ from it."""
+    commit, dirty = source_state()
+    return commit + (" with local changes" if dirty else "")
+
+
 def verdict(passed):
     return "pass" if passed else "FAIL"
 

@@ -3,7 +3,6 @@
 import csv
 import math
 import statistics
-import subprocess
 import sys
 from pathlib import Path
 from concurrent.futures import ThreadPoolExecutor
@@ -169,8 +168,9 @@ def summary(run_folder, record):
     folders = sorted((Path(run_folder) / "spec" / "trim").iterdir())
     if not folders:
         raise ValueError("no runs under %s" % run_folder)
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=Path(__file__).resolve().parents[1],
-                            capture_output=True, text=True).stdout.strip() or "unknown"
+    from . import records  # records imports this module
+
+    commit = records.commit_label()
     lines = ["# Zero trim on mismatch samples", "",
              "Made by `make trim-mismatch-ff` at commit %s, with every block extracted. The zero-trim "
              "procedure (one reading a code) runs on each part at each imbalance." % commit, "",

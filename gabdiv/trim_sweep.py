@@ -5,13 +5,12 @@ exits non-zero if any point failed. With --summary RUN_FOLDER it writes the reco
 """
 
 import csv
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import spice, track, trim
+from . import records, spice, track, trim
 
 ROOT = Path(__file__).resolve().parents[1]
 RECORD = ROOT / "doc" / "trim_sweep.md"
@@ -122,8 +121,7 @@ def main(argv):
     if argv[:1] == ["--summary"]:
         if len(argv) != 2:
             raise SweepError("usage: python3 -m gabdiv.trim_sweep --summary RUN_FOLDER")
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                                text=True).stdout.strip() or "unknown"
+        commit = records.commit_label()
         text, total = record(argv[1], commit)
         RECORD.write_text(text)
         print(text, end="")
@@ -134,6 +132,6 @@ def main(argv):
 if __name__ == "__main__":
     try:
         sys.exit(main(sys.argv[1:]))
-    except (spice.SimulationError, SweepError, OSError) as error:
+    except (spice.SimulationError, SweepError, records.RecordError, OSError) as error:
         print("trim_sweep: %s" % error, file=sys.stderr)
         sys.exit(1)

@@ -1,3 +1,5 @@
+Made by `python3 -m gabdiv.ratio --model` (`make ratio`) from the model runs named below.
+
 q of the channel model over C_D+ and C_D- from 50 pF to 250 pF in 10 pF steps, with C_ref off its nominal 125 pF, against (C_D- - C_D+) / (C_D- + C_D+), in % of full scale (|q| = 0.4). r_a takes the node capacitance of the model parameters and the nominal C_ref. The parallel-plate columns give the worst error of C+- = 150 pF / (1 -+ u) over u from -0.4 to +0.4 after the zero and the full-scale gain are calibrated, with that r_a and with the datasheet's (C_a = 7.91 pF, C_R = 126.31 pF).
 
 | corner | model parameters |

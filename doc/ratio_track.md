@@ -1,3 +1,5 @@
+Made by `python3 -m gabdiv.ratio` (`make ratio`) from the track runs named below.
+
 q from the transistor outputs of the track bench against (C_D- - C_D+) / (C_D- + C_D+), in % of full scale (|q| = 0.4). r_a takes the run's node capacitance, or the datasheet's (C_a = 7.91 pF and C_R = 126.31 pF).
 
 | run | folder | extracted cells |
