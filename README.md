@@ -31,7 +31,7 @@ and Vrba, in Robotics, Automation and Control, I-Tech, 2008), sections 2.1 to 2.
 ## Results
 
 The figures below come from the whole `signoff run` of every configuration in the clean-clone
-`.ci/run` of commit dcc49a8 (23 December 2026), which ended SIGNOFF PASS on all six configurations:
+`.ci/run` of commit 8829527 (23 December 2026), which ended SIGNOFF PASS on all six configurations:
 gabdiv.toml, gd_switches.toml, gd_trim.toml, gd_sh.toml, gd_buf.toml and gd_bias.toml. Every block
 of the channel was simulated from its extracted layout (capacitance only), and the pad and
 between-block wiring from the top cell's estimates. Mismatch rows draw five fixed-seed samples at
@@ -93,16 +93,18 @@ record, the trim sweep record, and the mismatch and channel notes).
 
 ## Run time
 
-A clean clone's `.ci/run` of commit dcc49a8 with an empty HOME, on this 8-core machine with nothing
-else running (23 December 2026), took 27 min 38 s of wall time and 170.5 CPU-minutes (user 169 min
-8 s plus sys 1 min 21 s, as `time` printed them), against the plan's budget of 240 CPU-minutes and
-about 30 minutes. The power-down rows added about 6.5 CPU-minutes and 50 s of wall time to the
-previous CI (164 CPU-minutes, 26 min 49 s): the wake bench runs two cycles a corner and the power-down
-deck one cheap transient, and the planted ungated pull-up reruns only that deck. The channel's short
-cycles of track, trim and model still take most of it. One short cycle of the fully extracted
-channel (302 MOS devices, the 150/150 pF point at tt) took 29.8 s alone on one core, from the deck of
-that CI run. On a machine with 2 cores, where a cycle costs its lone time rather than the shared
-one, the plan's ratio puts the same CI at about 120 CPU-minutes and an hour of wall time, an
+A clean clone's `.ci/run` of commit 8829527 with an empty HOME, on this 8-core machine with nothing
+else running (23 December 2026), took 24 min 20 s of wall time and 144.9 CPU-minutes (user 143 min
+47 s plus sys 1 min 7 s, as `time` printed them), against the plan's budget of 240 CPU-minutes and
+about 30 minutes. The same CI of commit dcc49a8 an hour earlier, with identical figures, took
+27 min 38 s and 170.5 CPU-minutes, which shows how much the time of one run varies on this machine;
+the larger figure is the one to plan with. The power-down rows add about three short cycles a
+corner: the wake bench runs two cycles and the power-down deck one cheap transient, and the planted
+ungated pull-up reruns only that deck. The channel's short cycles of track, trim and model still
+take most of the time. One short cycle of the fully extracted channel (302 MOS devices, the
+150/150 pF point at tt) took 29.8 s alone on one core, from the deck of the dcc49a8 run. On a
+machine with 2 cores, where a cycle costs its lone time rather than the shared one, the plan's
+ratio puts the slower of the two runs at about 120 CPU-minutes and an hour of wall time, an
 estimate that was not run.
 
 ## Commands

@@ -260,7 +260,8 @@ The 3.3 V floor keeps the buffer's input pair saturated at the top of the range 
 ## Characteristics
 
 The figures come from the whole `signoff run` of every configuration in the clean-clone `.ci/run`
-of commit dcc49a8 (23 December 2026), which ended SIGNOFF PASS on all six configurations. The corners are
+of commit 8829527 (23 December 2026), which ended SIGNOFF PASS on all six configurations, with the
+same figures as the run of commit dcc49a8 before it. The corners are
 tt (3.3 V, 27 °C), ss_cold (MOS ss, 3.3 V, 0 °C, resistors, capacitors and bipolars wcs) and ff_hot
 (MOS ff, 3.6 V, 70 °C, bcs). Every block of the channel is simulated from its extracted layout
 (capacitance only), with the pad and between-block wiring from the top cell's estimates. The

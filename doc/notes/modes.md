@@ -35,7 +35,7 @@ which costs little). The planted ungated pull-up reruns only the power-down deck
 
 ## Results
 
-In the clean-clone CI run of commit dcc49a8, with every block extracted, pd_current was 0.070,
+In the clean-clone CI runs of commits dcc49a8 and 8829527, with every block extracted, pd_current was 0.070,
 0.047 and 1.73 nA at tt, ss_cold and ff_hot, and wake_error 0.11, 0.006 and 2.7 µV. The ungated
 pull-up gave 747 nA to 844 nA. The mode changes, the energy and the acquisition are in the
 mode-change record and the datasheet.
