@@ -42,11 +42,11 @@ tt, and the noise row runs each corner at 70 C.
 | power_typ | ≤ 0.8 mW | 0.348 |  |  | met |
 | function_typ | ≤ 10 mV | 0.226 |  |  | met |
 | function | ≤ 20 mV | 0.226 | 0.206 | 0.292 | met |
-| tracking | ±1.5 mV | 0.0936 | 0.106 | 0.0621 | met |
+| tracking, with the corner's node capacitance | ±1.5 mV | 0.0936 | 0.106 | 0.0621 | met |
 | tracking_stretch | ±0.5 mV | 0.0936 | 0.106 | 0.0621 | met (stretch) |
 | tracking_mc | ±1.5 mV | 0.0701 to 0.12 | | | met |
-| zero_trim | ≤ 0.6 mV | 0.31 | 0.332 | 0.0217 | met |
-| zero_trim_mc | ≤ 0.6 mV | 0.275 to 0.354 | | | met |
+| zero_trim, at −12, −8, 0, +8 and +12 pF | ≤ 0.6 mV | 0.31 | 0.332 | 0.0217 | met |
+| zero_trim_mc, at the same five imbalances | ≤ 0.6 mV | 0.275 to 0.354 | | | met |
 | droop | ≤ 100 µV | 0.103 | 0.0175 | 1.53 | met |
 | droop_stretch | ≤ 30 µV | 0.103 | 0.0175 | 1.53 | met (stretch) |
 | settle | ≤ 50 µV | 5.68 | 5.74 | 6.91 | met |
@@ -68,14 +68,27 @@ tt, and the noise row runs each corner at 70 C.
 | gd_bias: startup | ≤ 20 µs | 0.111 | 0.123 | 0.106 | met |
 | gd_bias: bias_tt, bias_ss_cold, bias_ff_hot (project rows, µA) | bands of 4 % | 5.01 | 4.17 | 6.47 | met |
 
+The tracking row puts into the equation the node capacitance and trim capacitance that the run
+measures at its corner. With the tt values at ss_cold or ff_hot, where the cap_cmim hold capacitor
+and trim units move the DP and DN pins by about ±0.5 pF, the difference is a gain error (its size
+is in the datasheet's Ratiometric evaluation), which the patch's gain calibration removes. Over the
+whole zero-trim range, −12 pF to +12 pF in 0.1 pF steps, the model records (`make records`, 23 Dec
+2026) give a worst residual of
+0.396, 0.427 and 0.344 mV at tt, ss_cold and ff_hot, where the imbalance falls about half a trim
+step from a code.
+
 The planted faults were caught in the same run: the start-up switch's drain on the gate line
 (startup row), a hold capacitor at a quarter of its area (model_ktc, a figure of the model bench),
-a bottom-plate via left out of one trim unit (LVS of gd_trim), one rppd segment of gd_bias
+a bottom-plate via left out of one trim unit in each half (LVS of gd_trim), one rppd segment of gd_bias
 drawn short (its three bias-current rows) and the start-up pull-up left ungated (pd_current, 747 nA
 to 844 nA).
 
-signoff/pending holds no row of a configuration. It lists only the front-end fill exclusion,
-which signoff's extraction cannot serve.
+signoff/pending holds no row of a configuration. It lists the front-end fill exclusion, which
+signoff's extraction cannot serve, and one row for each part of the assembled core and the
+sequenced macro that is not built yet: gabdiv_core and its wiring fault, gd_seq and its logic
+fault, gd_ls, gd_dvdd, the sequenced channel benches and the cheaper short cycle that must come
+first. The locked limits of gabdiv_core and gd_ls are copied into signoff/ but no configuration
+includes them yet, and the dvdd parameter of the locked corners is not used by any bench yet.
 
 EN low powers the macro down. The power-down rows come from the power_down deck and the wake
 bench; the mode changes, the energy of a measurement (5.1 µW on average at 250 measurements a

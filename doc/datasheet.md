@@ -272,10 +272,11 @@ and gd_bias come from each drawn cell's own configuration, with its neighbours a
 |---|---|---|---|---|
 | supply power | ≤ 0.8 mW | 0.348 mW |  |  |
 | worst \|held output − equation\| | ≤ 10 mV at tt, ≤ 20 mV | 0.226 mV | 0.206 mV | 0.292 mV |
-| tracking error of ΔV, 50 pF to 250 pF | ±1.5 mV | 0.0936 mV | 0.106 mV | 0.0621 mV |
+| tracking error of ΔV, 50 pF to 250 pF, with the corner's node capacitance | ±1.5 mV | 0.0936 mV | 0.106 mV | 0.0621 mV |
 | tracking error, five mismatch samples | ±1.5 mV | 0.070 mV to 0.120 mV |  |  |
-| residual zero after trim, −12 pF to +12 pF | ≤ 0.6 mV | 0.310 mV | 0.332 mV | 0.022 mV |
-| residual zero, five mismatch samples | ≤ 0.6 mV | 0.275 mV to 0.354 mV |  |  |
+| residual zero after trim, at −12, −8, 0, +8 and +12 pF | ≤ 0.6 mV | 0.310 mV | 0.332 mV | 0.022 mV |
+| residual zero after trim, −12 pF to +12 pF in 0.1 pF steps (model records) | ≤ 0.6 mV | 0.396 mV | 0.427 mV | 0.344 mV |
+| residual zero at the same five imbalances, five mismatch samples | ≤ 0.6 mV | 0.275 mV to 0.354 mV |  |  |
 | hold droop over 20 µs | ≤ 100 µV | 0.103 µV | 0.017 µV | 1.53 µV |
 | division settling 1 µs after S2 (S4) closes, 250 pF | ≤ 50 µV | 5.68 µV | 5.74 µV | 6.91 µV |
 | buffer phase margin into 5 pF | ≥ 60° | 83.3° | 83.6° | 82.8° |
@@ -293,6 +294,16 @@ and gd_bias come from each drawn cell's own configuration, with its neighbours a
 | held-step spread, 1.15 V to 1.93 V (gd_sh) | ≤ 0.3 mV | 0.034 mV | 0.010 mV | 0.052 mV |
 | VDD current with EN low (pd_current, project row) | ≤ 100 nA | 0.070 nA | 0.047 nA | 1.73 nA |
 | wake_error (project row), 100/200 pF | ≤ 50 µV | 0.11 µV | 0.006 µV | 2.7 µV |
+
+The function and tracking rows put into the equation each pin's node capacitance, and the trim
+capacitance of the code, as measured at the corner of the run. The hold capacitor and the trim
+units are cap_cmim, so the DP and DN pins move by about ±0.5 pF with the capacitor corner. With the
+tt values at ss_cold or ff_hot, the difference from the equation is a gain error (its size is under
+Ratiometric evaluation), which the patch's gain calibration removes.
+
+The trim bench runs the procedure at five imbalances. Between them the residual is larger where the
+imbalance falls about half a trim step from a code, and the model's fine sweep (Long records) gives
+the figure for the whole range.
 
 The stretch goals of the specification are met too: tracking within ±0.5 mV and droop under
 30 µV, at every corner. Noise is an estimate, because ngspice has no periodic noise analysis: kT/C
