@@ -31,7 +31,7 @@ and Vrba, in Robotics, Automation and Control, I-Tech, 2008), sections 2.1 to 2.
 ## Results
 
 The figures below come from the whole `signoff run` of every configuration in the clean-clone
-`.ci/run` of commit 8829527 (23 December 2026), which ended SIGNOFF PASS on all six configurations:
+`.ci/run` of commit 8adc366 (24 December 2026), which ended SIGNOFF PASS on all six configurations:
 gabdiv.toml, gd_switches.toml, gd_trim.toml, gd_sh.toml, gd_buf.toml and gd_bias.toml. Every block
 of the channel was simulated from its extracted layout (capacitance only), and the pad and
 between-block wiring from the top cell's estimates. Mismatch rows draw five fixed-seed samples at
@@ -69,19 +69,19 @@ tt, and the noise row runs each corner at 70 C.
 | gd_bias: bias_tt, bias_ss_cold, bias_ff_hot (project rows, µA) | bands of 4 % | 5.01 | 4.17 | 6.47 | met |
 
 The tracking row puts into the equation the node capacitance and trim capacitance that the run
-measures at its corner. With the tt values at ss_cold or ff_hot, where the cap_cmim hold capacitor
-and trim units move the DP and DN pins by about ±0.5 pF, the difference is a gain error (its size
-is in the datasheet's Ratiometric evaluation), which the patch's gain calibration removes. Over the
-whole zero-trim range, −12 pF to +12 pF in 0.1 pF steps, the model records (`make records`, 23 Dec
-2026) give a worst residual of
-0.396, 0.427 and 0.344 mV at tt, ss_cold and ff_hot, where the imbalance falls about half a trim
-step from a code.
+measures at its corner: 5.91 pF on DP and DN at tt, 6.43 pF at ss_cold and 5.39 pF at ff_hot, and
+1.31, 1.43 and 1.19 pF on CREF. With the tt values at ss_cold or ff_hot, where the cap_cmim hold
+capacitor and trim units move the DP and DN pins by about ±0.5 pF, the difference is a gain error
+(its size is in the datasheet's Ratiometric evaluation), which the patch's gain calibration removes.
+Over the whole zero-trim range, −12 pF to +12 pF in 0.1 pF steps, the model records (`make records`,
+23 Dec 2026) give a worst residual of 0.396, 0.427 and 0.344 mV at tt, ss_cold and ff_hot, where the
+imbalance falls about half a trim step from a code.
 
 The planted faults were caught in the same run: the start-up switch's drain on the gate line
-(startup row), a hold capacitor at a quarter of its area (model_ktc, a figure of the model bench),
-a bottom-plate via left out of one trim unit in each half (LVS of gd_trim), one rppd segment of gd_bias
-drawn short (its three bias-current rows) and the start-up pull-up left ungated (pd_current, 747 nA
-to 844 nA).
+(startup row), a hold capacitor at a quarter of its area (model_ktc, a figure of the model bench), a
+bottom-plate via left out of one trim unit in each half (LVS of gd_trim), one rppd segment of
+gd_bias drawn short (its three bias-current rows) and the start-up pull-up left ungated (pd_current,
+747 nA to 844 nA).
 
 signoff/pending holds no row of a configuration. It lists the front-end fill exclusion, which
 signoff's extraction cannot serve, and one row for each part of the assembled core and the
@@ -106,19 +106,20 @@ record, the trim sweep record, and the mismatch and channel notes).
 
 ## Run time
 
-A clean clone's `.ci/run` of commit 8829527 with an empty HOME, on this 8-core machine with nothing
-else running (23 December 2026), took 24 min 20 s of wall time and 144.9 CPU-minutes (user 143 min
-47 s plus sys 1 min 7 s, as `time` printed them), against the plan's budget of 240 CPU-minutes and
-about 30 minutes. The same CI of commit dcc49a8 an hour earlier, with identical figures, took
-27 min 38 s and 170.5 CPU-minutes, which shows how much the time of one run varies on this machine;
-the larger figure is the one to plan with. The power-down rows add about three short cycles a
-corner: the wake bench runs two cycles and the power-down deck one cheap transient, and the planted
-ungated pull-up reruns only that deck. The channel's short cycles of track, trim and model still
-take most of the time. One short cycle of the fully extracted channel (302 MOS devices, the
-150/150 pF point at tt) took 29.8 s alone on one core, from the deck of the dcc49a8 run. On a
-machine with 2 cores, where a cycle costs its lone time rather than the shared one, the plan's
-ratio puts the slower of the two runs at about 120 CPU-minutes and an hour of wall time, an
-estimate that was not run.
+A clean clone's `.ci/run` of commit 8adc366 with an empty HOME, on this 8-core machine with nothing
+else running (24 December 2026), took 29 min 50 s of wall time and 183.7 CPU-minutes (user 182 min
+19 s plus sys 1 min 24 s, as `time` printed them), against the plan's budget of 240 CPU-minutes and
+about 30 minutes. Earlier clean-clone runs with the same figures took 24 min 20 s and 144.9
+CPU-minutes (commit 8829527) and 27 min 38 s and 170.5 CPU-minutes (commit dcc49a8), and the Gabdiv
+architecture (Budgets) records 34 min 24 s and 206.6 CPU-minutes for commit 7266525. The time of one
+run therefore varies by about 40 % on this machine, and the largest figure is the one to plan with.
+The power-down rows add about three short cycles a corner: the wake bench runs two cycles and the
+power-down deck one cheap transient, and the planted ungated pull-up reruns only that deck. The
+channel's short cycles of track, trim and model still take most of the time. One short cycle of the
+fully extracted channel (302 MOS devices, the 150/150 pF point at tt) took 29.8 s alone on one core,
+from the deck of the dcc49a8 run. On a machine with 2 cores, where a cycle costs its lone time
+rather than the shared one, the plan's ratio puts the dcc49a8 run at about 120 CPU-minutes and an
+hour of wall time, an estimate that was not run.
 
 ## Commands
 

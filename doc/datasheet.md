@@ -260,8 +260,8 @@ The 3.3 V floor keeps the buffer's input pair saturated at the top of the range 
 ## Characteristics
 
 The figures come from the whole `signoff run` of every configuration in the clean-clone `.ci/run`
-of commit 8829527 (23 December 2026), which ended SIGNOFF PASS on all six configurations, with the
-same figures as the run of commit dcc49a8 before it. The corners are
+of commit 8adc366 (24 December 2026), which ended SIGNOFF PASS on all six configurations, with the
+same figures as the runs of commits 8829527 and dcc49a8 before it. The corners are
 tt (3.3 V, 27 °C), ss_cold (MOS ss, 3.3 V, 0 °C, resistors, capacitors and bipolars wcs) and ff_hot
 (MOS ff, 3.6 V, 70 °C, bcs). Every block of the channel is simulated from its extracted layout
 (capacitance only), with the pad and between-block wiring from the top cell's estimates. The
@@ -296,10 +296,11 @@ and gd_bias come from each drawn cell's own configuration, with its neighbours a
 | wake_error (project row), 100/200 pF | ≤ 50 µV | 0.11 µV | 0.006 µV | 2.7 µV |
 
 The function and tracking rows put into the equation each pin's node capacitance, and the trim
-capacitance of the code, as measured at the corner of the run. The hold capacitor and the trim
-units are cap_cmim, so the DP and DN pins move by about ±0.5 pF with the capacitor corner. With the
-tt values at ss_cold or ff_hot, the difference from the equation is a gain error (its size is under
-Ratiometric evaluation), which the patch's gain calibration removes.
+capacitance of the code, as measured at the corner of the run (the node capacitance is tabled
+below). The hold capacitor and the trim units are cap_cmim, so the DP and DN pins move by about
+±0.5 pF with the capacitor corner. With the tt values at ss_cold or ff_hot, the difference from the
+equation is a gain error (its size is under Ratiometric evaluation), which the patch's gain
+calibration removes.
 
 The trim bench runs the procedure at five imbalances. Between them the residual is larger where the
 imbalance falls about half a trim step from a code, and the model's fine sweep (Long records) gives
@@ -320,8 +321,16 @@ units fails the LVS of gd_trim, an rppd segment of gd_bias drawn short fails its
 bias-current rows, and the start-up pull-up left ungated fails pd_current at every corner (747 nA to
 844 nA).
 
-Other figures of the same run at tt: the node capacitance is 1.31 pF on CREF (the snubber's 1 pF
-included) and 5.91 pF on DP and DN. From `make crossings` of 23 Dec 2026 at tt, the bias draws
+The track bench of the same run measures each pin's on-chip node capacitance at the zero-pressure
+level with code 0, and the function and tracking rows take the value of their corner:
+
+| node capacitance | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| CREF, the snubber's 1 pF included | 1.31 pF | 1.43 pF | 1.19 pF |
+| DP | 5.91 pF | 6.43 pF | 5.39 pF |
+| DN | 5.91 pF | 6.43 pF | 5.39 pF |
+
+From `make crossings` of 23 Dec 2026 at tt, the bias draws
 15.4 µA and the extracted pin loads of gd_switches are 80.8 fF on CREF and 39.48 fF and 39.49 fF
 on DP and DN.
 
