@@ -296,15 +296,18 @@ and gd_bias come from each drawn cell's own configuration, with its neighbours a
 | wake_error (project row), 100/200 pF | ≤ 50 µV | 0.11 µV | 0.006 µV | 2.7 µV |
 
 The function and tracking rows put into the equation each pin's node capacitance, and the trim
-capacitance of the code, as measured at the corner of the run (the node capacitance is tabled
-below). The hold capacitor and the trim units are cap_cmim, so the DP and DN pins move by about
-±0.5 pF with the capacitor corner. With the tt values at ss_cold or ff_hot, the difference from the
-equation is a gain error (its size is under Ratiometric evaluation), which the patch's gain
-calibration removes.
+capacitance of the code, as the track bench of the same run measures them at its corner (code 0,
+zero-pressure level):
 
-The trim bench runs the procedure at five imbalances. Between them the residual is larger where the
-imbalance falls about half a trim step from a code, and the model's fine sweep (Long records) gives
-the figure for the whole range.
+| node capacitance | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| CREF, the snubber's 1 pF included | 1.31 pF | 1.43 pF | 1.19 pF |
+| DP | 5.91 pF | 6.43 pF | 5.39 pF |
+| DN | 5.91 pF | 6.43 pF | 5.39 pF |
+
+The hold capacitor and the trim units are cap_cmim, so DP and DN move by about ±0.5 pF with the
+capacitor corner. With the tt values at ss_cold or ff_hot, the difference from the equation is a
+gain error (its size is under Ratiometric evaluation), which the patch's gain calibration removes.
 
 The stretch goals of the specification are met too: tracking within ±0.5 mV and droop under
 30 µV, at every corner. Noise is an estimate, because ngspice has no periodic noise analysis: kT/C
@@ -321,18 +324,8 @@ units fails the LVS of gd_trim, an rppd segment of gd_bias drawn short fails its
 bias-current rows, and the start-up pull-up left ungated fails pd_current at every corner (747 nA to
 844 nA).
 
-The track bench of the same run measures each pin's on-chip node capacitance at the zero-pressure
-level with code 0, and the function and tracking rows take the value of their corner:
-
-| node capacitance | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| CREF, the snubber's 1 pF included | 1.31 pF | 1.43 pF | 1.19 pF |
-| DP | 5.91 pF | 6.43 pF | 5.39 pF |
-| DN | 5.91 pF | 6.43 pF | 5.39 pF |
-
-From `make crossings` of 23 Dec 2026 at tt, the bias draws
-15.4 µA and the extracted pin loads of gd_switches are 80.8 fF on CREF and 39.48 fF and 39.49 fF
-on DP and DN.
+From `make crossings` of 23 Dec 2026 at tt, the bias draws 15.4 µA and the extracted pin loads of
+gd_switches are 80.8 fF on CREF and 39.48 fF and 39.49 fF on DP and DN.
 
 ## Plots
 
